@@ -1,0 +1,31 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all run test pytest signoff curvature poly-study codes clean
+
+all: run
+
+# whole circuit at the typical corner: frequency and supply current
+run:
+	$(SIGNOFF) sim signoff/hadtsense.toml current --corner tt
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+curvature:
+	$(PYTHON) -m hadtsense.curvature
+
+poly-study:
+	$(PYTHON) tools/poly_study.py build/poly_study
+
+codes:
+	$(PYTHON) tools/gen_bench_codes.py
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,30 @@
+core self-bias loop step response
+
+VDD VDD 0 {vdd}
+
+* dac stand-in at mid code
+VTB tbsource 0 0.45
+RTB tbsource vtb 100k
+
+* hadt_core, flattened one level to reach the loop node
+XPTAT VDD 0 vtb vptat vcas vbp hadt_ptat
+XCS 0 vptat vcas core hadt_cs
+VMEAS iin core 0
+
+* 0.1 uA step out of the replica diode, a tenth of its current
+ISTEP vbp 0 PULSE(0 0.1u 20u 10n 10n 1 2)
+
+* mirror input stand-in
+XPD x iin VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XPC iin pc x VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+VPC pc iin -0.3
+
+.tran 10n 60u 0 20n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata core_loop.txt i(VMEAS)
+.endc
+.end

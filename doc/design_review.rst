@@ -1,0 +1,85 @@
+Design review findings
+======================
+
+The plan of hadtsense was reviewed against the specification before any design work, by cases
+worked by hand from the kit's model parameters. A second reading of the plan added the cases
+C1 to C3. The table keeps each finding with its failing case, its severity, the fix that the design
+carries and the test or run that covers it. "Not yet run" means that the covering test is not
+built yet, and the row then also stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A straight V_num of 0.35 V + 2.5 mV/K over res_high_po bows by -3.5 to +1.7 C about its
+       best-fit line and reads -7.9 C at -40 C after the 30/110 C trim.
+     - Blocks the design
+     - V_num is made convex by running the pairs in moderate inversion. A hand model
+       (``make curvature``) with the kit's TC1 and TC2 sets the inversion level, and the poly
+       type is chosen by simulation (``make poly-study``, result in the core design note).
+     - nonlinearity row at every corner (core_linearity bench, schematic), poly study
+   * - R2
+     - A fixed dead time of 20 ns reads -1.55 C at -40 C after trim, about 0.077 C for each ns.
+     - Misses trim_error
+     - The OTA and the pulse stage are biased from copies of I_core, so their delays scale as
+       1/I_osc. The fixed gate delay t_f is held to 4 ns and its nominal value is frozen.
+     - oscillation bench prints t_f_ns at every corner. trim_error: not yet run.
+   * - R3
+     - With a dead time, f is not proportional to the gain ratio, so a part read at
+       mid gain has its T_0 picked 1.1 to 1.4 C wrong.
+     - Misses trim_error
+     - The tester's ratio is formed from charge times P = 1/f - t_fn, which are proportional
+       to 1/r (``hadtsense.trim``).
+     - tests/test_trim.py and tests/test_trim_bench.py (a part needing 1.1 times the gain).
+       Tester tests at 0.65 and 1.5 times nominal gain and trim_error: not yet run.
+   * - R4
+     - A 1 ms edge count moves the ratio by up to 0.16 % a count, which moves the -40 C reading
+       by 0.4 C, and a wrong reading went undetected.
+     - Margin risk
+     - Reciprocal counting, a ratio that is not monotonic in the code is read again once and
+       then rejected, a missing or garbled reading rejects the part.
+     - The offset search refuses a ratio that turns (tests/test_trim.py). The tester procedure
+       and its tests with a count off by one, a missing and a garbled reading: not yet run.
+   * - R5
+     - A plain binary gain mirror has gaps of 2 to 6 LSB at its carries, and matching its
+       legs well enough would need about 300 pF of gate, which fails the start-up row.
+     - Misses gain_step and startup
+     - Segmented gain: coarse binary unit legs and a fine binary sub-DAC spanning about two
+       unit legs, so a carry error leaves overlap, never a gap.
+     - gain_step row across every coarse carry, 16 seeds at three corners (trim bench), and
+       the startup row
+   * - R6
+     - A PMOS-input OTA cannot pull above its tail node (0.85 to 0.95 V at fast, 1.98 V, 125 C),
+       while a balanced inverter switches at 0.9 to 1.0 V, so the oscillator can stall.
+     - Blocks the design at the fast corner
+     - The OTA output rises at the crossing and the inverter after it is skewed with a strong
+       NMOS, so its threshold lies inside the OTA's swing.
+     - oscillation bench prints both swing margins at every corner. Crossing runs: not yet run.
+   * - R7
+     - A supply error reads as delta (T - T_0), so the plan's 0.40 % for 0.18 V reads 0.94 C at
+       125 C, and M7's drain followed VDD one for one.
+     - Misses trim_error
+     - 0.26 % for 0.18 V at 125 C, M7 gets its own cascode, the headroom is stacked at slow,
+       125 C and 1.62 V.
+     - supply_error row at every corner. trim_error at the fast corner and the supply run at
+       125 C: not yet run.
+   * - R8
+     - A trim bench of whole-circuit readings needs about 14 transients a sample, and the whole
+       CI run came to about 81 minutes on 8 cores.
+     - Blocks the design
+     - Trim ranges and steps come from DC operating points over codes, with one oscillator
+       transient a sample.
+     - Measured CPU time of every bench in the bench time note, and the CI time of every landing
+   * - R9
+     - The fast corner's frequency at 27 C lies at 1.39 to 1.41 MHz against a window that ended
+       at 1.4 MHz.
+     - Margin risk
+     - The window is the gain trim's capture range, 0.65 to 1.5 MHz, the gain range was
+       widened to match and the typical part is centred at 0.97 to 1.0 MHz.
+     - frequency_corners at every corner and the gain_range row

@@ -1,0 +1,188 @@
+"""Measurements on ngspice waveforms, as used by the benches and the trim search."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path} has {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+
+
+def column(table, *names):
+    """The first of the named vectors that the table holds."""
+    for name in names:
+        if name.lower() in table:
+            return table[name.lower()]
+    raise MeasureError(f"none of {', '.join(names)} in the table, which holds {', '.join(table)}")
+
+
+def crossings(time, values, level, edge):
+    """Times at which the waveform crosses the level, by linear interpolation. edge is 'rise' or 'fall'."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be rise or fall, not {edge}")
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    above = values > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def midlevel(values):
+    """Halfway between the lowest and highest sample, for a signal that swings rail to rail."""
+    low, high = float(np.min(values)), float(np.max(values))
+    if high - low <= 0:
+        raise MeasureError("the signal never moves")
+    return 0.5 * (low + high)
+
+
+def edges(time, values, edge="rise", level=None):
+    level = midlevel(values) if level is None else level
+    return crossings(time, values, level, edge)
+
+
+def frequency(time, values, skip=2, edge="rise", least=3):
+    """Mean frequency over whole periods, after the first skip periods."""
+    found = edges(time, values, edge)
+    if len(found) < skip + least + 1:
+        raise MeasureError(f"{len(found)} {edge} edges, too few for {least} periods after {skip} skipped")
+    used = found[skip:]
+    return (len(used) - 1) / (used[-1] - used[0])
+
+
+def mean_over_periods(time, values, marks):
+    """Mean of a waveform from the first to the last mark, by trapezoids."""
+    if len(marks) < 2:
+        raise MeasureError("fewer than two marks, so no whole period")
+    start, stop = marks[0], marks[-1]
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop - start))
+
+
+def nonlinearity_c(temperature, current):
+    """Largest distance from the best-fit line, in degrees: residual divided by the fitted slope."""
+    temperature, current = np.asarray(temperature, float), np.asarray(current, float)
+    if len(temperature) < 5:
+        raise MeasureError("too few temperatures for a line and its bow")
+    slope, offset = np.polyfit(temperature, current, 1)
+    if slope <= 0:
+        raise MeasureError("the current does not rise with temperature")
+    residual = current - (slope * temperature + offset)
+    return float(np.max(np.abs(residual)) / slope)
+
+
+def overshoot_pct(time, values, step_time, before=5e-6, after=5e-6):
+    """Peak beyond the final value after a step, in percent of the step's settled change."""
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if not time[0] < step_time - before or not time[-1] > step_time + after:
+        raise MeasureError("the run does not span the step with room on both sides")
+    start = float(np.mean(values[(time >= step_time - before) & (time < step_time)]))
+    final = float(np.mean(values[time >= time[-1] - after]))
+    change = final - start
+    scale = max(abs(start), abs(final))
+    if abs(change) < 1e-4 * scale:
+        raise MeasureError("the step moved nothing")
+    later = values[time > step_time]
+    beyond = np.max((later - final) * math.copysign(1, change))
+    return float(max(beyond, 0) / abs(change) * 100)
+
+
+def ramp_end(time, supply, tolerance=1e-3):
+    """First time at which the supply comes within tolerance of its final value."""
+    final = float(supply[-1])
+    if final <= 0.5:
+        raise MeasureError("the supply never came up")
+    index = np.nonzero(supply >= final - tolerance)[0]
+    return float(time[index[0]])
+
+
+def startup_error_pct(time, supply, current, wait=10e-6, window=10e-6):
+    """Current a wait after the supply ramp, against its mean over the last window, in percent."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    end = ramp_end(time, np.asarray(supply, float))
+    if time[-1] - window < end + wait:
+        raise MeasureError("the run ends before the settled window")
+    settled = float(np.mean(current[time >= time[-1] - window]))
+    if abs(settled) <= 0:
+        raise MeasureError("the settled current is zero")
+    then = float(np.interp(end + wait, time, current))
+    return abs(then - settled) / abs(settled) * 100
+
+
+def settle_time(time, supply, output, tolerance=0.05, settled_periods=5):
+    """Time from the end of the supply ramp until every later period lies within tolerance of the settled period."""
+    time = np.asarray(time, float)
+    end = ramp_end(time, np.asarray(supply, float))
+    found = edges(time, output, "rise")
+    if len(found) < settled_periods + 2:
+        raise MeasureError(f"{len(found)} rising edges, too few to show a settled oscillation")
+    period = np.diff(found)
+    settled = float(np.mean(period[-settled_periods:]))
+    spread = np.ptp(period[-settled_periods:]) / settled
+    if spread > tolerance / 5:
+        raise MeasureError(f"the last {settled_periods} periods still spread by {spread:.1%}")
+    outside = np.nonzero(np.abs(period / settled - 1) > tolerance)[0]
+    if len(outside) == 0:
+        first = found[0]
+    else:
+        first = found[outside[-1] + 1]
+    # The time up to the first edge counts: before it there is no period at all.
+    return max(float(first - end), 0.0)
+
+
+def swing_margins(time, ota, trip, vdd, skip=2):
+    """The OTA output's margins to the following inverter's threshold, as (above, below) in volts.
+
+    The threshold is the OTA level at which the inverter output crosses half the supply, falling.
+    Above is the OTA's lowest peak minus the highest threshold, below is the lowest threshold minus
+    the OTA's highest trough, each over the whole periods after the first skip."""
+    time, ota, trip = (np.asarray(vector, float) for vector in (time, ota, trip))
+    falls = crossings(time, trip, vdd / 2, "fall")
+    if len(falls) < skip + 3:
+        raise MeasureError(f"{len(falls)} inverter transitions, too few")
+    falls = falls[skip:]
+    thresholds = np.interp(falls, time, ota)
+    peaks, troughs = [], []
+    for start, stop in zip(falls[:-1], falls[1:]):
+        inside = (time >= start) & (time <= stop)
+        peaks.append(np.max(ota[inside]))
+        troughs.append(np.min(ota[inside]))
+    return float(min(peaks) - max(thresholds)), float(min(thresholds) - max(troughs))
+
+
+def delay(time, first, second, level_first, level_second, edge_first, edge_second, skip=2):
+    """Mean time from each edge of the first waveform to the next edge of the second."""
+    starts = crossings(time, first, level_first, edge_first)[skip:]
+    ends = crossings(time, second, level_second, edge_second)
+    found = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            found.append(later[0] - start)
+    if len(found) < 2:
+        raise MeasureError("fewer than two edge pairs for the delay")
+    return float(np.mean(found))

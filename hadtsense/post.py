@@ -1,0 +1,100 @@
+"""Figures of the benches, from the waveforms that their decks write.
+
+Run as `python3 -m hadtsense.post BENCH` after the deck, in the project's root, with SIGNOFF_DIR
+naming the run's folder. It prints `name = value` lines and exits non-zero when a figure cannot be had.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import column, read_table
+
+
+def core_linearity(folder):
+    table = read_table(folder / "core_linearity.txt")
+    temperature = column(table, "temp-sweep", "temp")
+    current = next(value for name, value in table.items() if name not in ("temp-sweep", "temp"))
+    return {"nonlinearity_c": measure.nonlinearity_c(temperature, abs(current))}
+
+
+def core_loop(folder, step_time=20e-6):
+    table = read_table(folder / "core_loop.txt")
+    time = column(table, "time")
+    current = next(value for name, value in table.items() if name != "time")
+    return {"overshoot_pct": measure.overshoot_pct(time, abs(current), step_time)}
+
+
+def core_startup(folder):
+    table = read_table(folder / "core_startup.txt")
+    time, supply = column(table, "time"), column(table, "v(vdd)", "vdd")
+    current = next(value for name, value in table.items() if name not in ("time", "v(vdd)", "vdd"))
+    return {"error_pct": measure.startup_error_pct(time, supply, abs(current))}
+
+
+def oscillation(folder):
+    table = read_table(folder / "oscillation.txt")
+    time, output = column(table, "time"), column(table, "v(fout)", "fout")
+    vdd = float(np.max(column(table, "v(vdd)", "vdd")))
+    above, below = measure.swing_margins(time, column(table, "v(ota)", "ota"), column(table, "v(trip)", "trip"), vdd)
+    fixed = measure.delay(time, column(table, "v(trip)", "trip"), column(table, "v(discharge)", "discharge"),
+                          vdd / 2, vdd / 2, "fall", "rise")
+    return {"freq_mhz": measure.frequency(time, output) / 1e6, "t_f_ns": fixed * 1e9,
+            "margin_above_v": above, "margin_below_v": below}
+
+
+def current(folder):
+    table = read_table(folder / "oscillation.txt")
+    time, output = column(table, "time"), column(table, "v(fout)", "fout")
+    marks = measure.edges(time, output, "rise")[2:]
+    supply = column(table, "i(vsupply)", "vsupply#branch")
+    return {"idd_ua": abs(measure.mean_over_periods(time, supply, marks)) * 1e6,
+            "freq_mhz": measure.frequency(time, output) / 1e6}
+
+
+def supply(folder, volts=(1.62, 1.8, 1.98)):
+    def run_frequency(name):
+        table = read_table(folder / f"supply_{name}.txt")
+        return measure.frequency(column(table, "time"), column(table, "v(fout)", "fout"))
+
+    by_supply = {value: run_frequency(f"{value:.2f}".replace(".", "p")) for value in volts}
+    warm = run_frequency("37c")
+    slope = (warm - by_supply[1.8]) / 10.0
+    if slope <= 0:
+        raise measure.MeasureError("the frequency does not rise from 27 to 37 C")
+    error = max(abs(frequency - by_supply[1.8]) for frequency in by_supply.values()) / slope
+    return {"error_c": error, "slope_pct_per_k": slope / by_supply[1.8] * 100}
+
+
+def startup(folder):
+    table = read_table(folder / "startup.txt")
+    time = column(table, "time")
+    settle = measure.settle_time(time, column(table, "v(vdd)", "vdd"), column(table, "v(fout)", "fout"))
+    return {"settle_us": settle * 1e6}
+
+
+BENCHES = {function.__name__: function for function in (core_linearity, core_loop, core_startup, oscillation, current, supply, startup)}
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"usage: python3 -m hadtsense.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except (measure.MeasureError, StopIteration) as error:
+        # on standard output too, where the sign-off tool reads a post's errors
+        print(f"error: {arguments[0]}: {error or 'no data vector'}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

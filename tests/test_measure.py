@@ -1,0 +1,225 @@
+import math
+
+import numpy as np
+import pytest
+
+from hadtsense import measure
+from hadtsense.measure import MeasureError
+
+
+def pulse_train(edges, width, stop, step=1e-9, high=1.8):
+    time = np.arange(0, stop, step)
+    values = np.zeros_like(time)
+    for edge in edges:
+        values[(time >= edge) & (time < edge + width)] = high
+    return time, values
+
+
+# crossings and frequency
+
+def test_frequency_of_a_sine():
+    time = np.linspace(0, 20e-6, 20001)
+    values = 0.9 + 0.9 * np.sin(2 * math.pi * 1.0e6 * time)
+    assert measure.frequency(time, values) == pytest.approx(1.0e6, rel=1e-4)
+
+
+def test_frequency_of_a_pulse_train_is_not_half_or_double():
+    time, values = pulse_train(np.arange(0.5e-6, 14e-6, 1.25e-6), 50e-9, 15e-6)
+    assert measure.frequency(time, values) == pytest.approx(0.8e6, rel=1e-3)
+
+
+def test_rise_and_fall_are_not_swapped():
+    time, values = pulse_train([1e-6], 200e-9, 2e-6)
+    assert measure.crossings(time, values, 0.9, "rise")[0] == pytest.approx(1e-6, abs=2e-9)
+    assert measure.crossings(time, values, 0.9, "fall")[0] == pytest.approx(1.2e-6, abs=2e-9)
+
+
+def test_too_few_edges_fail():
+    time, values = pulse_train([1e-6, 2e-6], 50e-9, 3e-6)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, values)
+
+
+def test_flat_signal_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, np.ones_like(time))
+
+
+def test_unknown_edge_fails():
+    with pytest.raises(MeasureError):
+        measure.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+# nonlinearity
+
+def test_straight_current_has_no_bow():
+    temperature = np.arange(-40, 126, 5.0)
+    assert measure.nonlinearity_c(temperature, 3e-6 + 2e-8 * temperature) < 1e-6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_parabolic_bow_in_degrees(sign):
+    temperature = np.linspace(-40, 125, 3301)
+    middle, half = 42.5, 82.5
+    slope, bow = 2e-8, sign * 1e-12
+    current = 3e-6 + slope * temperature + bow * (temperature - middle) ** 2
+    # about a least-squares line, x^2 on [-h, h] leaves its largest residual 2 h^2 / 3 at the ends
+    expected = 2 * half**2 / 3 * 1e-12 / slope
+    assert measure.nonlinearity_c(temperature, current) == pytest.approx(expected, rel=0.01)
+
+
+def test_falling_current_fails():
+    temperature = np.arange(-40, 126, 5.0)
+    with pytest.raises(MeasureError):
+        measure.nonlinearity_c(temperature, 3e-6 - 2e-8 * temperature)
+
+
+# overshoot
+
+def second_order_step(zeta, rising=True):
+    time = np.linspace(0, 60e-6, 60001)
+    omega = 2 * math.pi * 200e3
+    after = np.clip(time - 20e-6, 0, None)
+    root = math.sqrt(1 - zeta**2)
+    response = 1 - np.exp(-zeta * omega * after) * (np.cos(omega * root * after) + zeta / root * np.sin(omega * root * after))
+    change = 0.3e-6 if rising else -0.3e-6
+    return time, 3e-6 + change * response
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_overshoot_of_a_second_order_step(rising):
+    time, current = second_order_step(0.5, rising)
+    expected = 100 * math.exp(-0.5 * math.pi / math.sqrt(1 - 0.25))
+    assert measure.overshoot_pct(time, current, 20e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_overdamped_step_has_no_overshoot():
+    time = np.linspace(0, 60e-6, 6001)
+    current = 3e-6 + 0.3e-6 * (time > 20e-6) * (1 - np.exp(-np.clip(time - 20e-6, 0, None) / 1e-6))
+    assert measure.overshoot_pct(time, current, 20e-6) == pytest.approx(0, abs=1e-6)
+
+
+def test_step_that_moves_nothing_fails():
+    time = np.linspace(0, 60e-6, 601)
+    with pytest.raises(MeasureError):
+        measure.overshoot_pct(time, np.full_like(time, 3e-6), 20e-6)
+
+
+# start-up of the core
+
+def test_startup_error_of_an_exponential():
+    time = np.linspace(0, 80e-6, 8001)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    current = 3e-6 * (1 - 0.5 * np.exp(-np.clip(time - 10e-6, 0, None) / 5e-6))
+    expected = 50 * math.exp(-2)
+    assert measure.startup_error_pct(time, supply, current) == pytest.approx(expected, rel=0.01)
+
+
+def test_supply_that_never_rises_fails():
+    time = np.linspace(0, 80e-6, 801)
+    with pytest.raises(MeasureError):
+        measure.startup_error_pct(time, np.zeros_like(time), np.ones_like(time))
+
+
+# start-up of the oscillator
+
+def settling_train(slow_until):
+    edges, edge = [], 11e-6
+    while edge < 100e-6:
+        edges.append(edge)
+        edge += 1.5e-6 if edge < slow_until else 1e-6
+    time, output = pulse_train(edges, 50e-9, 100e-6, step=2e-9)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    return time, supply, output, np.array(edges)
+
+
+@pytest.mark.parametrize("slow_until", [20e-6, 40e-6])
+def test_settle_time_follows_the_last_long_period(slow_until):
+    time, supply, output, edges = settling_train(slow_until)
+    last_slow = edges[edges < slow_until][-1]
+    expected = last_slow + 1.5e-6 - 10e-6
+    assert measure.settle_time(time, supply, output) == pytest.approx(expected, abs=5e-9)
+
+
+def test_settle_time_of_a_dead_oscillator_fails():
+    time = np.linspace(0, 100e-6, 10001)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, supply, np.zeros_like(time))
+
+
+def test_settle_time_of_a_drifting_oscillator_fails():
+    edges = 11e-6 + np.cumsum(np.linspace(1e-6, 2e-6, 50))
+    time, output = pulse_train(edges[edges < 100e-6], 50e-9, 100e-6, step=2e-9)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, supply, output)
+
+
+# swing margins
+
+def comparator_waveforms(peaks, thresholds, trough=0.1, vdd=1.8, period=1e-6):
+    step = 1e-9
+    time = np.arange(0, period * len(peaks), step)
+    ota, trip = np.full_like(time, trough), np.full_like(time, vdd)
+    for index, (peak, threshold) in enumerate(zip(peaks, thresholds)):
+        start = index * period + 0.5 * period
+        rise = (time >= start) & (time < start + 100e-9)
+        ota[rise] = trough + (peak - trough) * (time[rise] - start) / 100e-9
+        fall = (time >= start + 100e-9) & (time < start + 200e-9)
+        ota[fall] = peak - (peak - trough) * (time[fall] - start - 100e-9) / 100e-9
+        crossing = start + (threshold - trough) / (peak - trough) * 100e-9
+        trip[(time >= crossing) & (time < start + 150e-9)] = 0
+    return time, ota, trip, vdd
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_swing_margins_take_the_worst_period(order):
+    peaks = [0.9, 0.9, 0.95, 0.85, 0.92, 0.9][::order]
+    thresholds = [0.5, 0.5, 0.5, 0.55, 0.5, 0.52][::order]
+    time, ota, trip, vdd = comparator_waveforms(peaks, thresholds)
+    above, below = measure.swing_margins(time, ota, trip, vdd, skip=0)
+    used = slice(0, 5)
+    assert above == pytest.approx(min(peaks[used]) - max(thresholds), abs=5e-3)
+    assert below == pytest.approx(min(thresholds) - 0.1, abs=5e-3)
+
+
+def test_swing_margins_without_transitions_fail():
+    time = np.linspace(0, 5e-6, 5001)
+    with pytest.raises(MeasureError):
+        measure.swing_margins(time, np.full_like(time, 0.5), np.full_like(time, 1.8), 1.8)
+
+
+# delay between edges
+
+def test_delay_from_fall_to_rise():
+    time = np.arange(0, 10e-6, 1e-10)
+    first = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    second = np.where(((time - 3e-9) % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    assert measure.delay(time, first, second, 0.9, 0.9, "fall", "rise") == pytest.approx(3e-9, abs=2e-10)
+    assert measure.delay(time, first, second, 0.9, 0.9, "rise", "fall") == pytest.approx(3e-9, abs=2e-10)
+
+
+# wrdata files
+
+def test_read_table(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(fout)\n 0 0\n 1e-9 0.5\n 2e-9 1.8\n")
+    table = measure.read_table(path)
+    assert list(table) == ["time", "v(fout)"]
+    assert table["v(fout)"][2] == 1.8
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", ["", " time v(fout)\n", " time v(fout)\n 0 0\n 1e-9 x\n 2e-9 1\n",
+                                  " time v(fout)\n 0 0 0\n 1 1 1\n 2 2 2\n", " time v(fout)\n 0 nan\n 1 1\n 2 2\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_table(path)
