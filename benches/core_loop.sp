@@ -15,9 +15,9 @@ VMEAS iin core 0
 ISTEP vbp 0 PULSE(0 0.1u 20u 10n 10n 1 2)
 
 * mirror input stand-in
-XPD x iin VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-XPC iin pc x VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
-VPC pc iin -0.3
+XPD x iin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XPC iin pc x VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+VPC pc iin -0.25
 
 .tran 10n 60u 0 20n
 

@@ -5,12 +5,16 @@ oscillation of the whole circuit at mid codes
 vsupply vdd 0 pwl(0 0 1u {vdd})
 
 .control
-save v(fout) v(vdd) i(vsupply) v(xdut.xosc.xcomp.ota) v(xdut.xosc.xcomp.out)
-tran 2n 18u
+save v(fout) v(vdd) i(vsupply) v(xdut.xosc.xcomp.ota) v(xdut.xosc.xcomp.tail) v(xdut.xosc.fire_n)
++ v(xdut.xosc.dis) v(xdut.xosc.timed_n)
+tran 1n 18u
 let ota = v(xdut.xosc.xcomp.ota)
-let trip = v(xdut.xosc.xcomp.out)
+let tail = v(xdut.xosc.xcomp.tail)
+let fire_n = v(xdut.xosc.fire_n)
+let dis = v(xdut.xosc.dis)
+let timed_n = v(xdut.xosc.timed_n)
 set wr_singlescale
 set wr_vecnames
-wrdata oscillation.txt v(fout) v(vdd) i(vsupply) ota trip
+wrdata oscillation.txt v(fout) v(vdd) i(vsupply) ota tail fire_n dis timed_n
 .endc
 .end

@@ -154,24 +154,23 @@ def settle_time(time, supply, output, tolerance=0.05, settled_periods=5):
     return max(float(first - end), 0.0)
 
 
-def swing_margins(time, ota, trip, vdd, skip=2):
-    """The OTA output's margins to the following inverter's threshold, as (above, below) in volts.
+def swing_margins(time, ota, tail, trip, vdd, skip=2):
+    """The OTA output's margins about the following inverter's threshold, as (above, below) in volts.
 
-    The threshold is the OTA level at which the inverter output crosses half the supply, falling.
-    Above is the OTA's lowest peak minus the highest threshold, below is the lowest threshold minus
-    the OTA's highest trough, each over the whole periods after the first skip."""
-    time, ota, trip = (np.asarray(vector, float) for vector in (time, ota, trip))
+    The threshold is the OTA level at which the inverter output falls through half the supply. The
+    OTA cannot rise above its tail node, so above is the tail less the threshold at that instant,
+    and below is the threshold less the OTA's lowest level since the previous transition. Each is
+    the worst over the periods after the first skip."""
+    time, ota, tail, trip = (np.asarray(vector, float) for vector in (time, ota, tail, trip))
     falls = crossings(time, trip, vdd / 2, "fall")
     if len(falls) < skip + 3:
         raise MeasureError(f"{len(falls)} inverter transitions, too few")
-    falls = falls[skip:]
-    thresholds = np.interp(falls, time, ota)
-    peaks, troughs = [], []
-    for start, stop in zip(falls[:-1], falls[1:]):
-        inside = (time >= start) & (time <= stop)
-        peaks.append(np.max(ota[inside]))
-        troughs.append(np.min(ota[inside]))
-    return float(min(peaks) - max(thresholds)), float(min(thresholds) - max(troughs))
+    above, below = [], []
+    for start, stop in zip(falls[skip:-1], falls[skip + 1:]):
+        threshold = float(np.interp(stop, time, ota))
+        above.append(float(np.interp(stop, time, tail)) - threshold)
+        below.append(threshold - float(np.min(ota[(time > start) & (time < stop)])))
+    return min(above), min(below)
 
 
 def delay(time, first, second, level_first, level_second, edge_first, edge_second, skip=2):

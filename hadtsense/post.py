@@ -35,14 +35,21 @@ def core_startup(folder):
     return {"error_pct": measure.startup_error_pct(time, supply, abs(current))}
 
 
+def fixed_delay(time, table, vdd):
+    """Gate delays in the loop that do not scale with the current: comparator output to switch on, timer to switch off."""
+    half = vdd / 2
+    dis = column(table, "dis")
+    firing = measure.delay(time, column(table, "fire_n"), dis, half, half, "fall", "rise")
+    release = measure.delay(time, column(table, "timed_n"), dis, half, half, "fall", "fall")
+    return firing + release
+
+
 def oscillation(folder):
     table = read_table(folder / "oscillation.txt")
     time, output = column(table, "time"), column(table, "v(fout)", "fout")
     vdd = float(np.max(column(table, "v(vdd)", "vdd")))
-    above, below = measure.swing_margins(time, column(table, "v(ota)", "ota"), column(table, "v(trip)", "trip"), vdd)
-    fixed = measure.delay(time, column(table, "v(trip)", "trip"), column(table, "v(discharge)", "discharge"),
-                          vdd / 2, vdd / 2, "fall", "rise")
-    return {"freq_mhz": measure.frequency(time, output) / 1e6, "t_f_ns": fixed * 1e9,
+    above, below = measure.swing_margins(time, column(table, "ota"), column(table, "tail"), column(table, "fire_n"), vdd)
+    return {"freq_mhz": measure.frequency(time, output) / 1e6, "t_f_ns": fixed_delay(time, table, vdd) * 1e9,
             "margin_above_v": above, "margin_below_v": below}
 
 

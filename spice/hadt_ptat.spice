@@ -1,9 +1,11 @@
 * hadt_ptat
 .subckt hadt_ptat VDD VSS VTB VPTAT VCAS VBP
 
-* replica branch
-XMPR VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit mirror device, lvt for headroom at 1.62 V, long l against supply pull
-XMR VBP VPTAT vsr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ one segment of m7, so the replica runs at the core density
+* replica of m7 and its cascode
+XMPR vprs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit source, lvt for headroom at 1.62 V, long l for matching
+XMPRC VBP vpc vprs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, gate tied below so the diode keeps the same vds as every copy
+XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as the m7 cascode, keeps the replica drain off the supply
+XMR vrd VPTAT vsr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ one segment of m7, so the replica runs at the core density
 * three times r_s, so the replica carries a third of the core current
 XRR1 vsr rr1 VSS sky130_fd_pr__res_high_po w=1 l=70
 XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=1 l=70
@@ -19,34 +21,64 @@ XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po w=1 l=70
 XRR12 rr11 VSS VSS sky130_fd_pr__res_high_po w=1 l=70
 
 * nmos bias
-XMPN vnb VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit
+XMPN xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit
+XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode
 XMNB vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ nmos unit, long l for matching of the sinks
 
+* pmos cascode bias
+XMNP vpc vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one unit sink
+XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit at full current, leaves about 0.2 V across every unit source
+
 * pair 1, pmos, lifts the dac voltage
-* lvt with body on the common source, because the gate sits at only 0.38 to 0.51 V
-XMT1a s1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, two units
-XMT1b s1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, two units
-XMA1 VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ dense side, moderate inversion, gate only load on vtb
-XMB1 v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ k = 16, sets about 0.28 V at 27 C
+* weak to moderate inversion, because a strong-inversion pmos pair is concave and pushes s1 into the tail at 1.62 V
+XMT1a xmt1as VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, two units
+XMT1aC s1 vpc xmt1as VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMT1b xmt1bs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, two units
+XMT1bC s1 vpc xmt1bs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMA1 VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ dense side, gate only load on vtb
+XMB1a v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ k = 16, same device as xma1
+XMB1b v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1c v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1d v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1e v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1f v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1g v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1h v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1i v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1j v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1k v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1l v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1m v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1n v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1o v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
+XMB1p v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
 XMS1 v1 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one unit sink
 
-* pair 2, nmos
+* pair 2, nmos lvt, the main convex term
+* lvt keeps s2 above the tail's saturation voltage with v1 at only about 0.6 V
 XMT2a s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
 XMT2b s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
-XMA2 VDD v1 s2 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ wide, keeps s2 above 0.15 V for the tail
-XMB2 v2 v2 s2 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ strong inversion, the convex side of the core
-XMS2 v2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMAC2 VDD VPTAT d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drain cascode, holds xma2 off the supply against dibl
+XMA2a d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ wide side, two units
+XMA2b d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xma2a
+XMB2 v2 v2 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ dense side, strong inversion, its bias rising with i_core makes dv convex
+XMS2 xms2s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMS2C v2 vpc xms2s VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
 
-* pair 3, nmos
+* pair 3, nmos, trims the curvature
 XMT3a s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
 XMT3b s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
-XMA3 VDD v2 s3 VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as pair 2
-XMB3 VPTAT VPTAT s3 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as pair 2
-XMS3 VPTAT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMAC3 VDD VPTAT d3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drain cascode, as xmac2
+XMA3a d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ wide side, two units
+XMA3b d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as xma3a
+XMB3 VPTAT VPTAT s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ dense side, narrow and long for a strongly convex dv
+XMS3 xms3s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMS3C VPTAT vpc xms3s VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
 
-* cascode bias
+* m7 cascode bias
 * xmcb sits on the replica source and runs far denser than the cascode, so m7 keeps about 0.15 V across it at every temperature
-XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit
+XMPC vpcs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit
+XMPCC VCAS vpc vpcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit cascode
 XMCB VCAS VCAS vsr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum w, long l for a high gate voltage
 
 * loop compensation
@@ -56,5 +88,6 @@ XCC VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, makes the mirro
 XMU1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, lvt so it still turns on at 1.62 V and -40 C
 XMU2 kick vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ four units, holds kick near VSS from -40 C up
 XMU3 VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, l=2 for low leakage once released
+XMU4 vpc kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as xmu3, pulls the cascode gates down too because the cascodes otherwise stay off with no current
 
 .ends hadt_ptat

@@ -159,36 +159,40 @@ def test_settle_time_of_a_drifting_oscillator_fails():
 
 # swing margins
 
-def comparator_waveforms(peaks, thresholds, trough=0.1, vdd=1.8, period=1e-6):
-    step = 1e-9
-    time = np.arange(0, period * len(peaks), step)
-    ota, trip = np.full_like(time, trough), np.full_like(time, vdd)
-    for index, (peak, threshold) in enumerate(zip(peaks, thresholds)):
-        start = index * period + 0.5 * period
+def comparator_waveforms(tails, thresholds, troughs, vdd=1.8, period=1e-6):
+    """An OTA output ramping up once a period, its tail node and the inverter output after it."""
+    time = np.arange(0, period * (len(tails) + 1), 1e-10)
+    ota, tail, trip = np.zeros_like(time), np.zeros_like(time), np.full_like(time, vdd)
+    for index, (top, threshold, trough) in enumerate(zip(tails, thresholds, troughs)):
+        start = (index + 0.5) * period
+        # after each firing the output falls to the trough of the next period
+        inside = (time >= start - period + 100e-9) & (time < start + 100e-9)
+        ota[inside] = trough
+        tail[inside] = top
         rise = (time >= start) & (time < start + 100e-9)
-        ota[rise] = trough + (peak - trough) * (time[rise] - start) / 100e-9
-        fall = (time >= start + 100e-9) & (time < start + 200e-9)
-        ota[fall] = peak - (peak - trough) * (time[fall] - start - 100e-9) / 100e-9
-        crossing = start + (threshold - trough) / (peak - trough) * 100e-9
+        ota[rise] = trough + (top - trough) * (time[rise] - start) / 100e-9
+        crossing = start + (threshold - trough) / (top - trough) * 100e-9
         trip[(time >= crossing) & (time < start + 150e-9)] = 0
-    return time, ota, trip, vdd
+    return time, ota, tail, trip, vdd
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_swing_margins_take_the_worst_period(order):
-    peaks = [0.9, 0.9, 0.95, 0.85, 0.92, 0.9][::order]
+    tails = [0.95, 0.95, 0.9, 0.85, 0.92, 0.9][::order]
     thresholds = [0.5, 0.5, 0.5, 0.55, 0.5, 0.52][::order]
-    time, ota, trip, vdd = comparator_waveforms(peaks, thresholds)
-    above, below = measure.swing_margins(time, ota, trip, vdd, skip=0)
-    used = slice(0, 5)
-    assert above == pytest.approx(min(peaks[used]) - max(thresholds), abs=5e-3)
-    assert below == pytest.approx(min(thresholds) - 0.1, abs=5e-3)
+    troughs = [0.1, 0.1, 0.05, 0.2, 0.1, 0.1][::order]
+    time, ota, tail, trip, vdd = comparator_waveforms(tails, thresholds, troughs)
+    above, below = measure.swing_margins(time, ota, tail, trip, vdd, skip=0)
+    used = slice(1, 6)
+    assert above == pytest.approx(min(np.subtract(tails[used], thresholds[used])), abs=2e-3)
+    assert below == pytest.approx(min(np.subtract(thresholds[used], troughs[used])), abs=2e-3)
 
 
 def test_swing_margins_without_transitions_fail():
     time = np.linspace(0, 5e-6, 5001)
+    flat = np.full_like(time, 0.5)
     with pytest.raises(MeasureError):
-        measure.swing_margins(time, np.full_like(time, 0.5), np.full_like(time, 1.8), 1.8)
+        measure.swing_margins(time, flat, flat + 0.4, np.full_like(time, 1.8), 1.8)
 
 
 # delay between edges

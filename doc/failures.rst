@@ -1,0 +1,87 @@
+Design failures
+===============
+
+Each failure met while the first circuit was built is kept here with its cause and its fix. The
+figures come from schematic simulations at the corner named.
+
+Standard PFET has no headroom
+-----------------------------
+
+The standard sky130_fd_pr__pfet_01v8 has a threshold of about 1 V, so a PMOS pair gated near the
+offset voltage did not fit under VDD, and the mirror's input diode needed about 1 V. The core's
+output node then sat near 0.5 V at 1.62 V and -40 C, which left the core's cascode 0.07 V. The
+pairs, the current sources of the core and every device of the gain mirror and its copies were
+moved to sky130_fd_pr__pfet_01v8_lvt, whose diode needs about 0.52 V at the unit current.
+
+Wide copies of a narrow mirror carry too little
+-----------------------------------------------
+
+A single pfet_01v8_lvt of w=40 on the gate of forty w=1 unit diodes carried 0.65 times the input
+current, because narrow and wide devices differ in threshold. Copies are therefore fingered at the
+unit width (w = 40x with nf = 40x), which carried 1.04 times the input at 0.6 V of drain.
+
+Core nonlinearity
+-----------------
+
+The first core bent downward by 4.4 C at tt. The PMOS LVT pairs were concave, V_GS7 rose with
+a current that triples over the range, and the pairs' bias followed I_core. Pairs 2 and 3 were
+moved to NMOS in strong inversion, which took the figure from 6.3 C to 4.4 C. The remaining fix
+is recorded with the core's linearity results.
+
+Start-up circuit stayed on when cold
+------------------------------------
+
+At -40 C the start-up device kept injecting current and bent the core current by 15 C. The NMOS
+that holds its kick node low was widened to four units. A pfet_01v8 pull-up barely conducted at
+1.62 V and -40 C and left the core 7.2 % short 10 us after a 1 us ramp, so it became an LVT device.
+
+Self-bias loop overshoot
+------------------------
+
+A 0.1 uA step into the loop node overshot by 19.6 %. A 0.8 pF MIM capacitor from the loop node to
+VDD makes the mirror gate the dominant pole and removed the overshoot (0.2 pF still left 11 %).
+
+Discharge charge followed the supply
+------------------------------------
+
+A w=20 l=1 discharge switch left the ramp starting at -20 mV, scaled with VDD, which moved the
+frequency by 1.06 % over 1.62 to 1.98 V. Two short stacked devices (w=8 l=0.15) bring the offset
+to about -2 mV and the supply effect to 0.02 %, with leakage of 0.12 nA at fast, 125 C.
+
+Skewed inverter threshold followed the supply
+---------------------------------------------
+
+With a weak PMOS driven by the OTA output, the inverter threshold moved 60 mV over the supply range.
+The pull-up is a cascoded copy of I_core/2, so the threshold is the NMOS gate voltage that sinks
+that current, which does not depend on VDD and also caps the crowbar current.
+
+Comparator and timer outputs stopped short of mid-rail
+------------------------------------------------------
+
+The latch set on a small dip of the comparator output, the ramp discharge then turned the OTA back
+within about 1 ns, and the output never crossed half the supply. A buffer with a low threshold
+was added ahead of the latch, and the NAND that produces done_n was skewed so that timed_n passes
+mid-rail before the latch resets.
+
+Deep stacks in the gain mirror converged falsely
+------------------------------------------------
+
+Operating points solved one after another from the previous solution settled with the fine legs'
+currents up to 12 % low. A reset before each operating point, and legs measured one at a time and
+added, gave the right values (a stack solved alone with its bottom node held agreed).
+
+Offset string bent by leakage and head resistance
+-------------------------------------------------
+
+Short tapped segments between long end pieces drifted by about 0.5 mV over temperature, because the
+head resistance of res_high_po has no temperature coefficient and their head fractions differed.
+Every segment is now the same (w=2 l=2.4). At 0.25 uA of string current the tree's junction leakage
+pulled the string down 2.7 mV at 125 C, so the current was raised to 0.85 uA, which leaves 0.84 mV
+(1.7 steps) at 125 C and tt. That residue is still open.
+
+Large time steps broke the oscillator
+-------------------------------------
+
+With the transient step limit raised from 1 ns to 5 or 10 ns to save CPU time, the oscillator ran
+at 0.86 and 1.57 MHz instead of 0.80 MHz, and the latch missed transitions. The benches keep a 1 ns
+step limit.
