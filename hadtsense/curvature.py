@@ -21,16 +21,45 @@ POLY = {
 PFET_LVT = (1.62, 0.19e-6, 1.5)
 NFET = (1.25, 1.8e-6, 1.5)
 
+# l = 8 nmos in the pairs, fitted to their simulated gate-voltage differences at 27 C (tt).
+# The lvt pair uses the same fit, because only its threshold differs much and that cancels in a pair.
+NFET_LONG = (1.25, 0.43e-6, 1.5)
+
 # m7: threshold at 27 C, its drift, width over length
 M7_VT0 = 0.6086
 M7_DRIFT = -0.55e-3
 M7_ASPECT = 6.0
 
-# pairs as (device, dense-side inversion coefficient at 27 C and 3 uA, density ratio K)
-PAIRS = [(PFET_LVT, 17.0, 16.0), (NFET, 1.4, 8.0), (NFET, 1.4, 8.0)]
-
 V_TB = 0.45
-I_NOMINAL = 3e-6
+I_NOMINAL = 3.53e-6
+
+# every pair runs its dense side at one unit, the replica current, which is a little under I_core/3
+# because the m7 cascode bias also flows in the replica resistor
+UNIT_SHARE = 0.264
+
+
+def pair(device, dense_aspect, ratio):
+    """Pair entry from the dense side's W/L and the density ratio K of its two sides."""
+    return device, UNIT_SHARE * I_NOMINAL / (device[1] * dense_aspect), ratio
+
+
+def triode_tail_ratio(size_ratio, shares):
+    """K(T) of an nmos pair whose wide side gets what its triode tail passes beyond the dense side's unit.
+
+    The shares are the wide side's current in units at -40, 27 and 125 C, read from the tt operating
+    point. They rise with temperature because the tail's drain-source voltage does, so K falls.
+    """
+    fit = np.polyfit([T_LOW, T_NOMINAL, T_HIGH], shares, 2)
+    return lambda celsius: size_ratio / np.polyval(fit, np.asarray(celsius, float))
+
+
+# Pair 1 has K = 16 from its sizes alone. The nmos pairs have size ratios of 2 and 2.24, so their K
+# comes from the tails, about 6 at 27 C.
+PAIRS = [
+    pair(PFET_LVT, 4 / 1, 16.0),
+    pair(NFET_LONG, 1 / 8, triode_tail_ratio(2.0, [0.243, 0.329, 0.370])),
+    pair(NFET_LONG, 0.5 / 8, triode_tail_ratio(2.24, [0.230, 0.372, 0.499])),
+]
 
 
 def kelvin(celsius):
@@ -60,6 +89,7 @@ def resistance(celsius, poly, r_nominal=1.0):
 
 def pair_voltage(celsius, current, device, ic_dense, ratio):
     n, _, mobility = device
+    ratio = ratio(celsius) if callable(ratio) else ratio
     ic = ic_dense * (current / I_NOMINAL) / specific_scale(celsius, mobility)
     return n * thermal_voltage(celsius) * (ekv_inverse(ic) - ekv_inverse(ic / ratio))
 

@@ -4,7 +4,7 @@
 XM7a d7 VG vs VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ three segments of w=4 l=2, near threshold at 3 uA
 XM7b d7 VG vs VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XM7a
 XM7c d7 VG vs VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as XM7a
-XMC IOUT VCAS d7 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ weak inversion, small gate drive for headroom under the mirror diode
+XMC IOUT VCAS d7 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ weak inversion, lvt for a low vcas under the bias source at 1.62 V
 
 * r_s, about 92 kohm in four segments for a common-centroid layout
 XRS1 vs r1 VSS sky130_fd_pr__res_high_po w=1 l=70

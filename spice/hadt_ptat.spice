@@ -4,7 +4,7 @@
 * replica of m7 and its cascode
 XMPR vprs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit source, lvt for headroom at 1.62 V, long l for matching
 XMPRC VBP vpc vprs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, gate tied below so the diode keeps the same vds as every copy
-XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as the m7 cascode, keeps the replica drain off the supply
+XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as the m7 cascode and lvt like it, keeps the replica drain off the supply
 XMR vrd VPTAT vsr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ one segment of m7, so the replica runs at the core density
 * three times r_s, so the replica carries a third of the core current
 XRR1 vsr rr1 VSS sky130_fd_pr__res_high_po w=1 l=70
@@ -69,17 +69,19 @@ XMS2C v2 vpc xms2s VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16
 XMT3a s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
 XMT3b s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
 XMAC3 VDD VPTAT d3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drain cascode, as xmac2
-XMA3a d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ wide side, two units
-XMA3b d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ as xma3a
+XMA3a d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.56 l=8 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 $ wide side, 2.24 times xmb3, balances the residue of tt against fast
+XMA3b d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.56 l=8 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 $ as xma3a
 XMB3 VPTAT VPTAT s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ dense side, narrow and long for a strongly convex dv
 XMS3 xms3s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
 XMS3C VPTAT vpc xms3s VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
 
 * m7 cascode bias
-* xmcb sits on the replica source and runs far denser than the cascode, so m7 keeps about 0.15 V across it at every temperature
+* xmcb sits on the replica source and runs far denser than the cascode, so m7 keeps 0.12 to 0.22 V across it.
+* xmcb and both cascodes are lvt to hold vcas low, because at 1.62 V and 125 C xmpcc otherwise drops out
+* and the change in the xmcb current that flows into vsr bends the core current up by several degrees.
 XMPC vpcs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit
 XMPCC VCAS vpc vpcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit cascode
-XMCB VCAS VCAS vsr VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum w, long l for a high gate voltage
+XMCB VCAS VCAS vsr VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ narrow and long for a high gate voltage, w sets the m7 headroom at -40 C
 
 * loop compensation
 XCC VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, makes the mirror gate line the dominant pole of the self-bias loop

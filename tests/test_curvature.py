@@ -26,6 +26,22 @@ def test_weak_inversion_pair_is_proportional_to_absolute_temperature():
 
 
 def test_core_solution_meets_its_own_equation():
-    celsius = np.array([27.0])
-    current = curvature.core_current(celsius, 93.5e3, "res_high_po")
-    assert current[0] == pytest.approx(3e-6, rel=0.02)
+    r_30 = curvature.resistor_for(curvature.I_NOMINAL, "res_high_po")
+    current = curvature.core_current(np.array([27.0]), r_30, "res_high_po")
+    assert current[0] == pytest.approx(curvature.I_NOMINAL, rel=1e-3)
+
+
+def test_resistor_for_present_pairs_is_near_the_drawn_value():
+    assert 80e3 < curvature.resistor_for(curvature.I_NOMINAL, "res_high_po") < 110e3
+
+
+def test_pair_entry_follows_the_dense_side_aspect():
+    narrow = curvature.pair(curvature.NFET_LONG, 1 / 8, 6.0)
+    wide = curvature.pair(curvature.NFET_LONG, 1 / 4, 6.0)
+    assert narrow[1] == pytest.approx(2 * wide[1])
+
+
+def test_triode_tail_ratio_meets_its_shares_and_falls_when_hot():
+    ratio = curvature.triode_tail_ratio(2.0, [0.25, 0.33, 0.40])
+    assert ratio(27.0) == pytest.approx(2.0 / 0.33)
+    assert ratio(-40.0) > ratio(27.0) > ratio(125.0)
