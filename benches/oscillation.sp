@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 0 1u {vdd})
 .control
 save v(fout) v(vdd) i(vsupply) v(xdut.xosc.xcomp.ota) v(xdut.xosc.xcomp.tail) v(xdut.xosc.fire_n)
 + v(xdut.xosc.dis) v(xdut.xosc.timed_n)
-tran 1n 18u
+tran 10n 14u
 let ota = v(xdut.xosc.xcomp.ota)
 let tail = v(xdut.xosc.xcomp.tail)
 let fire_n = v(xdut.xosc.fire_n)

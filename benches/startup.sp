@@ -6,7 +6,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 
 .control
 save v(fout) v(vdd)
-tran 2n 100u
+tran 10n 65u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(fout) v(vdd)

@@ -1,11 +1,14 @@
-"""Trim ranges and steps of one corner and sample, from DC operating points over codes.
+"""Trim ranges and steps of one corner and sample, from quasi-static runs over codes.
 
-The macro is held with its ramp node at mid-ramp, so the current into that node is I_osc. One
-transient at mid codes then gives the charge per period Q = (1/f - t_fn) I_osc, which turns any
-current into a frequency as f = 1 / (Q / I_osc + t_fn). The offset code follows from the ratio of
-currents at the two trim temperatures, the gain code from the reading at the upper one, with the
-arithmetic of the tester. Gain legs are measured one at a time and added, and the sum is checked
-against whole codes.
+The offset DAC is simulated alone at mid code, and every tap of its string is read at each
+temperature. VTB drives only a MOS gate, so the rest
+of the macro (core, mirror and oscillator, wired as in the top level) is then swept in VTB by a
+source, with its ramp node held at mid-ramp so that the current into it is I_osc, and the DAC's
+voltages are looked up on that sweep. One transient at mid codes with the ramp released gives the
+charge per period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as
+f = 1 / (Q / I_osc + t_fn). The offset code follows from the ratio at the two trim temperatures and
+the gain code from the reading at the upper one, with the arithmetic of the tester. Gain legs are
+measured one at a time and added, and the sum is checked against whole codes.
 """
 
 import os
@@ -23,6 +26,7 @@ from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_
 OFFSET_BITS, GAIN_BITS = 8, 12
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, 125.0)
 RAMP_HOLD = 0.3
+SWEEP = (0.36, 0.54, 1e-3)
 SUPERPOSITION_TOLERANCE = 2e-3
 POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)\s*$")
 
@@ -31,29 +35,52 @@ class BenchError(RuntimeError):
     pass
 
 
-def code_sources():
-    lines = []
-    for bus, width in (("ofs", OFFSET_BITS), ("gain", GAIN_BITS)):
-        for index in range(width):
-            name = f"{bus}{index}"
-            lines.append(f"v{name} {name}_b 0 0")
-            lines.append(f"r{name} {name}_b {name}_in 1k")
-            lines.append(f"xp{name} {name} {name}_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
-            lines.append(f"xn{name} {name} {name}_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58")
-    return lines
+def driver(name, level):
+    """A bench source behind a real inverter, as the tester's pins drive the macro."""
+    return [f"v{name} {name}_b 0 {level}", f"r{name} {name}_b {name}_in 1k",
+            f"xp{name} {name} {name}_in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            f"xn{name} {name} {name}_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58"]
 
 
-def set_codes(offset, gain):
-    """alter lines for the code sources, which drive inverters, so a 1 is a low source."""
-    lines = []
-    for bus, width, code in (("ofs", OFFSET_BITS, offset), ("gain", GAIN_BITS, gain)):
-        for index in range(width):
-            lines.append(f"alter v{bus}{index} dc={0 if code >> index & 1 else TRIM_VDD}")
-    return lines
+def offset_deck(header, netlist):
+    """The DAC alone at mid code, one operating point a temperature, printing every tap and VTB."""
+    lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
+             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
+    for bit in range(OFFSET_BITS):
+        lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else TRIM_VDD)
+    ports = " ".join(f"ofs{bit}" for bit in range(OFFSET_BITS))
+    lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
+              "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
+    taps = " ".join(f"v(xdac.tap{tap})" for tap in range(OFFSET_CODES))
+    for temperature in TEMPERATURES:
+        lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}", f"print v(vtb) {taps}"]
+    return "\n".join(lines + [".endc", ".end", ""])
 
 
-def operating_point(tag, offset, gain, temperature):
-    return [*set_codes(offset, gain), "op", "let hold = -i(vhold)", f"echo point {tag} {temperature:g} {offset}:{gain} $&hold"]
+def macro_deck(header, netlist, vtb_low, vtb_high):
+    """Core, mirror and oscillator as the top level wires them, with VTB from a source."""
+    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    lines = ["macro without the offset dac", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
+             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", "vtbsource vtb 0 0.45"]
+    for bit in range(GAIN_BITS):
+        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
+    lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
+              "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
+              f"vhold hold_b 0 {RAMP_HOLD}", "rhold hold_b iosc 1m"]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for index, temperature in enumerate(TEMPERATURES):
+        control += [f"option temp={temperature:g}", f"dc vtbsource {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
+                    f"wrdata sweep_{index}.txt i(vhold)"]
+    control += [f"option temp={TRIM_HIGH_C:g}", f"alter vtbsource dc={vtb_high:.7f}"]
+    singles, wholes = gain_probes()
+    for gain in [*singles, *wholes]:
+        control += [f"alter vgain{bit} dc={0 if gain >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS)]
+        control += ["op", "let hold = i(vhold)", f"echo point gain {TRIM_HIGH_C:g} {OFFSET_MID}:{gain} $&hold"]
+    control += [f"alter vgain{bit} dc={0 if GAIN_MID >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS)]
+    # the hold is lifted by opening its resistor, so the transient keeps this sample's mismatch
+    control += [f"option temp={TRIM_LOW_C:g}", f"alter vtbsource dc={vtb_low:.7f}", "alter rhold 1e15",
+                "save v(fout)", "tran 10n 10u", "wrdata trim_oscillation.txt v(fout)"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
 def gain_probes():
@@ -61,34 +88,45 @@ def gain_probes():
     return [0, *(1 << index for index in range(GAIN_BITS))], [GAIN_MID, GAIN_CODES - 1, 0b101010101010, 0b010101010101]
 
 
-def deck(header, netlist):
-    ports = " ".join([*(f"ofs{index}" for index in range(OFFSET_BITS)), *(f"gain{index}" for index in range(GAIN_BITS))])
-    singles, wholes = gain_probes()
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for temperature in TEMPERATURES:
-        control.append(f"option temp={temperature:g}")
-        for offset in range(OFFSET_CODES):
-            control += operating_point("offset", offset, GAIN_MID, temperature)
-    control.append(f"option temp={TRIM_HIGH_C:g}")
-    for gain in [*singles, *wholes]:
-        control += operating_point("gain", OFFSET_MID, gain, TRIM_HIGH_C)
-    control.append(f"option temp={TRIM_LOW_C:g}")
-    control += operating_point("transient", OFFSET_MID, GAIN_MID, TRIM_LOW_C)
-    # the hold is lifted by making its resistor open, so the transient keeps this sample's mismatch
-    control += ["alter rhold 1e15", "save v(fout)", "tran 2n 18u", "wrdata trim_oscillation.txt v(fout)"]
-    return "\n".join([
-        "trim ranges and steps",
-        f".include {header}",
-        f".include {netlist}",
-        f"vsupply vdd 0 {TRIM_VDD}",
-        "vbandgap vbg 0 0.6",
-        "rbandgap vbg vref 1k",
-        *code_sources(),
-        f"xdut vdd 0 vref {ports} fout hadtsense",
-        "cload fout 0 50f",
-        f"vhold hold_b 0 {RAMP_HOLD}",
-        "rhold hold_b xdut.iosc 1m",
-        ".control", *control, ".endc", ".end", ""])
+def offset_voltages(text):
+    """VTB of every code and temperature: the tap voltages, moved by the tree's own offset at mid code.
+
+    The switch tree carries no current but leakage, so it adds the same small offset to whichever tap
+    it selects. That offset is read at mid code and applied to every tap."""
+    voltages, temperature, taps = {}, None, {}
+
+    def close():
+        if temperature is None:
+            return
+        if len(taps) != OFFSET_CODES + 1:
+            raise BenchError(f"{len(taps) - 1} taps read at {temperature:g} C")
+        values = np.array([taps[code] for code in range(OFFSET_CODES)])
+        voltages[temperature] = values + taps[-1] - values[OFFSET_MID]
+
+    for line in text.splitlines():
+        if line.startswith("temperature "):
+            close()
+            temperature, taps = float(line.split()[1]), {}
+            continue
+        found = re.match(r"^v\((vtb|xdac\.tap(\d+))\)\s*=\s*(\S+)", line.strip(), re.I)
+        if found and temperature is not None:
+            taps[-1 if found[1].lower() == "vtb" else int(found[2])] = float(found[3])
+    close()
+    missing = [value for value in TEMPERATURES if value not in voltages]
+    if missing:
+        raise BenchError(f"no taps read at {missing}")
+    for temperature, values in voltages.items():
+        if not np.all(np.diff(values) > 0):
+            raise BenchError(f"the offset taps are not monotonic at {temperature:g} C")
+    return voltages
+
+
+def sweep_currents(table, voltages):
+    """I_osc at the DAC's voltages, by interpolation on the VTB sweep."""
+    source, current = measure.column(table, "v-sweep", "vtbsource"), measure.column(table, "i(vhold)")
+    if voltages.min() < source.min() or voltages.max() > source.max():
+        raise BenchError(f"VTB from {voltages.min():.4f} to {voltages.max():.4f} V lies outside the sweep")
+    return np.interp(voltages, source, current)
 
 
 def read_points(text):
@@ -104,7 +142,7 @@ def read_points(text):
     return points
 
 
-def figures(points, frequency):
+def figures(by_code, points, frequency):
     def current(tag, temperature, offset, gain):
         key = (tag, temperature, offset, gain)
         if key not in points:
@@ -113,14 +151,17 @@ def figures(points, frequency):
             raise BenchError(f"the current at {key} is {points[key]:g}, so the core did not start")
         return points[key]
 
+    for temperature in TEMPERATURES:
+        if temperature not in by_code or len(by_code[temperature]) != OFFSET_CODES:
+            raise BenchError(f"no current for every offset code at {temperature:g} C")
+        if not np.all(by_code[temperature] > 0):
+            raise BenchError(f"a current that is not positive at {temperature:g} C, so the core did not start")
+
     # charge per period, from the transient at mid codes
-    charge = (1 / frequency - T_FN) * current("transient", TRIM_LOW_C, OFFSET_MID, GAIN_MID)
+    charge = (1 / frequency - T_FN) * by_code[TRIM_LOW_C][OFFSET_MID]
 
     def to_frequency(value):
         return 1 / (charge / np.asarray(value) + T_FN)
-
-    by_code = {temperature: np.array([current("offset", temperature, code, GAIN_MID) for code in range(OFFSET_CODES)])
-               for temperature in TEMPERATURES}
 
     # offset code from the ratio of charge times, as the tester forms it
     ratios = trim.ratio(to_frequency(by_code[TRIM_LOW_C]), to_frequency(by_code[TRIM_HIGH_C]))
@@ -164,19 +205,28 @@ def figures(points, frequency):
     }
 
 
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small", done.stdout):
+        raise BenchError(f"ngspice failed; see {folder / name}.log")
+    return done.stdout
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    path = folder / "trim.sp"
-    path.write_text(deck(header, netlist))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
     try:
-        if done.returncode != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small", done.stdout):
-            raise BenchError(f"ngspice failed; see {folder / 'trim.log'}")
+        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist)))
+        text = run(folder, "macro", macro_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID],
+                                                voltages[TRIM_HIGH_C][OFFSET_MID]))
+        by_code = {temperature: sweep_currents(measure.read_table(folder / f"sweep_{index}.txt"), voltages[temperature])
+                   for index, temperature in enumerate(TEMPERATURES)}
         table = measure.read_table(folder / "trim_oscillation.txt")
         frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"))
-        values = figures(read_points(done.stdout), frequency)
+        values = figures(by_code, read_points(text), frequency)
     except (BenchError, measure.MeasureError, trim.TrimError) as error:
         print(f"error: trim: {error}")
         return 1

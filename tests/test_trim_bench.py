@@ -25,20 +25,18 @@ def part(nominal_code=100.0, gain_scale=1.0, unit=1e-7):
         middle = base + sum(leg for index, leg in enumerate(legs) if GAIN_MID >> index & 1)
         return weight / middle
 
+    by_code = {temperature: np.array([current(temperature, code) for code in range(256)])
+               for temperature in trim_bench.TEMPERATURES}
     points = {}
-    for temperature in trim_bench.TEMPERATURES:
-        for code in range(256):
-            points[("offset", temperature, code, GAIN_MID)] = current(temperature, code)
     singles, wholes = trim_bench.gain_probes()
     for gain in [*singles, *wholes]:
         points[("gain", 110.0, OFFSET_MID, gain)] = current(110.0, OFFSET_MID) * gain_current(gain)
-    points[("transient", 30.0, OFFSET_MID, GAIN_MID)] = current(30.0, OFFSET_MID)
-    return points, 1 / (CHARGE / current(30.0, OFFSET_MID) + T_FN)
+    return by_code, points, 1 / (CHARGE / current(30.0, OFFSET_MID) + T_FN)
 
 
 def test_nominal_part_needs_its_own_codes():
-    points, frequency = part()
-    values = trim_bench.figures(points, frequency)
+    by_code, points, frequency = part()
+    values = trim_bench.figures(by_code, points, frequency)
     assert values["offset_code"] == pytest.approx(100.0, abs=0.05)
     assert values["offset_margin_lsb"] == pytest.approx(100.0, abs=0.05)
     assert values["gain_ratio_needed"] == pytest.approx(1.0, abs=1e-3)
@@ -46,15 +44,15 @@ def test_nominal_part_needs_its_own_codes():
 
 
 def test_offset_step_is_the_intercept_step():
-    points, frequency = part()
-    values = trim_bench.figures(points, frequency)
+    by_code, points, frequency = part()
+    values = trim_bench.figures(by_code, points, frequency)
     # 0.2 C of intercept a code moves the reading by 0.2 C at the intercept's own slope, less at the top
     assert 0.1 < values["offset_step_c"] < 0.3
 
 
 def test_slow_part_needs_more_gain():
-    points, frequency = part(gain_scale=1.1)
-    values = trim_bench.figures(points, frequency)
+    by_code, points, frequency = part(gain_scale=1.1)
+    values = trim_bench.figures(by_code, points, frequency)
     assert values["gain_ratio_needed"] == pytest.approx(1.1, rel=2e-3)
     assert values["gain_code"] > GAIN_MID
 
@@ -67,27 +65,63 @@ def test_read_points_and_refuse_garbled_lines():
 
 
 def test_missing_point_fails():
-    points, frequency = part()
-    del points[("offset", 125.0, 17, GAIN_MID)]
+    by_code, points, frequency = part()
+    del points[("gain", 110.0, OFFSET_MID, 16)]
     with pytest.raises(BenchError):
-        trim_bench.figures(points, frequency)
+        trim_bench.figures(by_code, points, frequency)
 
 
 def test_dead_core_fails():
-    points, frequency = part()
-    points[("offset", 30.0, 3, GAIN_MID)] = 0.0
+    by_code, points, frequency = part()
+    by_code[30.0][3] = 0.0
     with pytest.raises(BenchError):
-        trim_bench.figures(points, frequency)
+        trim_bench.figures(by_code, points, frequency)
 
 
 def test_legs_that_do_not_add_fail():
-    points, frequency = part()
+    by_code, points, frequency = part()
     points[("gain", 110.0, OFFSET_MID, 4095)] *= 1.01
     with pytest.raises(BenchError):
-        trim_bench.figures(points, frequency)
+        trim_bench.figures(by_code, points, frequency)
 
 
-def test_deck_reads_the_header_and_netlist():
-    text = trim_bench.deck("/run/header.spice", "/run/cells.spice")
-    assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
-    assert text.count("\nop\n") == 4 * 256 + 13 + 4 + 1
+def test_short_offset_table_fails():
+    by_code, points, frequency = part()
+    by_code[125.0] = by_code[125.0][:200]
+    with pytest.raises(BenchError):
+        trim_bench.figures(by_code, points, frequency)
+
+
+def test_decks_read_the_header_and_netlist():
+    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice"),
+                 trim_bench.macro_deck("/run/header.spice", "/run/cells.spice", 0.45, 0.45)):
+        assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
+
+
+def tap_listing(temperatures, shift=0.0, taps=256):
+    lines = []
+    for temperature in temperatures:
+        lines.append(f"temperature {temperature:g}")
+        lines.append(f"v(vtb) = {0.38 + 128 * 0.5e-3 + shift:.9e}")
+        lines += [f"v(xdac.tap{tap}) = {0.38 + tap * 0.5e-3:.9e}" for tap in range(taps)]
+    return "\n".join(lines)
+
+
+def test_offset_voltages_carry_the_tree_offset():
+    voltages = trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, shift=-2e-4))
+    assert voltages[125.0][0] == pytest.approx(0.38 - 2e-4)
+    assert voltages[30.0][255] == pytest.approx(0.38 + 255 * 0.5e-3 - 2e-4)
+
+
+def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, taps=255))
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]))
+
+
+def test_sweep_outside_the_dac_range_fails():
+    table = {"v-sweep": np.linspace(0.36, 0.54, 181), "i(vhold)": np.linspace(1e-6, 4e-6, 181)}
+    assert trim_bench.sweep_currents(table, np.array([0.45]))[0] == pytest.approx(2.5e-6)
+    with pytest.raises(BenchError):
+        trim_bench.sweep_currents(table, np.array([0.30, 0.45]))
