@@ -138,13 +138,16 @@ def settle_time(time, supply, output, tolerance=0.05, settled_periods=5):
     time = np.asarray(time, float)
     end = ramp_end(time, np.asarray(supply, float))
     found = edges(time, output, "rise")
-    if len(found) < settled_periods + 2:
+    if len(found) < 2 * settled_periods + 2:
         raise MeasureError(f"{len(found)} rising edges, too few to show a settled oscillation")
     period = np.diff(found)
     settled = float(np.mean(period[-settled_periods:]))
-    spread = np.ptp(period[-settled_periods:]) / settled
-    if spread > tolerance / 5:
-        raise MeasureError(f"the last {settled_periods} periods still spread by {spread:.1%}")
+    before = float(np.mean(period[-2 * settled_periods:-settled_periods]))
+    # the run must end settled: the mean period still drifting is refused, while a lone period a
+    # time step short (seen at 125 C on the 10 ns step) is not
+    drift = abs(settled / before - 1)
+    if drift > tolerance / 5:
+        raise MeasureError(f"the mean period still drifts by {drift:.1%} over the last {2 * settled_periods} periods")
     outside = np.nonzero(np.abs(period / settled - 1) > tolerance)[0]
     if len(outside) == 0:
         first = found[0]

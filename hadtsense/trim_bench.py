@@ -1,14 +1,15 @@
 """Trim ranges and steps of one corner and sample, from quasi-static runs over codes.
 
-The offset DAC is simulated alone at mid code, and every tap of its string is read at each
-temperature. VTB drives only a MOS gate, so the rest
-of the macro (core, mirror and oscillator, wired as in the top level) is then swept in VTB by a
-source, with its ramp node held at mid-ramp so that the current into it is I_osc, and the DAC's
-voltages are looked up on that sweep. One transient at mid codes with the ramp released gives the
-charge per period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as
-f = 1 / (Q / I_osc + t_fn). The offset code follows from the ratio at the two trim temperatures and
-the gain code from the reading at the upper one, with the arithmetic of the tester. Gain legs are
-measured one at a time and added, and the sum is checked against whole codes.
+Three runs, all at the tester's 1.8 V. The offset DAC alone, at mid code, gives every tap of its
+string at each temperature. Core and mirror, wired as in the top level with VTB from a source and
+the ramp node held at mid-ramp so that the current into it is I_osc, are swept in VTB over the
+DAC's span at each temperature, and the DAC's voltages are looked up on that sweep. VTB drives
+only a MOS gate, so the source stands in for the DAC without loading it. One transient of core,
+mirror and oscillator at mid codes and the lower trim point gives the charge per period
+Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
+The offset code follows from the ratio at the two trim temperatures and the gain code from the
+reading at the upper one, with the arithmetic of the tester. Gain legs are measured one at a time
+and added, and the sum is checked against whole codes.
 """
 
 import os
@@ -26,9 +27,14 @@ from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_
 OFFSET_BITS, GAIN_BITS = 8, 12
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, 125.0)
 RAMP_HOLD = 0.3
-SWEEP = (0.36, 0.54, 1e-3)
+SWEEP = (0.375, 0.525, 12.5e-3)
+FIT_DEGREE = 6
+# a sextic follows the tt sweeps to 0.4 ppm; 2 ppm is 0.0005 C at 125 C
+FIT_TOLERANCE = 2e-6
+TRAN = (10e-9, 10e-6)
 SUPERPOSITION_TOLERANCE = 2e-3
-POINT = re.compile(r"^point (\S+) (\S+) (\S+) (\S+)\s*$")
+POINT = re.compile(r"^point (\S+) (\S+) (\d+):(\d+)\s*$")
+VALUE = re.compile(r"^hold\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -57,16 +63,19 @@ def offset_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def macro_deck(header, netlist, vtb_low, vtb_high):
-    """Core, mirror and oscillator as the top level wires them, with VTB from a source."""
+def dc_deck(header, netlist, vtb_high):
+    """Core and mirror as the top level wires them, with VTB from a source and the ramp node held.
+
+    The oscillator is left out: it only loads the mirror's bias gates, and its comparator, poised at
+    its threshold, slows every operating point. VTB is swept over the DAC's span at each temperature,
+    then the gain probes are read at the upper trim point with VTB at the DAC's mid-code voltage."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
-    lines = ["macro without the offset dac", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
-             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", "vtbsource vtb 0 0.45"]
+    lines = ["core and mirror over vtb and gain", f".include {header}", f".include {netlist}",
+             f"vsupply vdd 0 {TRIM_VDD}", "vtbsource vtb 0 0.45", f"vhold iosc 0 {RAMP_HOLD}"]
     for bit in range(GAIN_BITS):
         lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
     lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
-              "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
-              f"vhold hold_b 0 {RAMP_HOLD}", "rhold hold_b iosc 1m"]
+]
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, temperature in enumerate(TEMPERATURES):
         control += [f"option temp={temperature:g}", f"dc vtbsource {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
@@ -75,11 +84,26 @@ def macro_deck(header, netlist, vtb_low, vtb_high):
     singles, wholes = gain_probes()
     for gain in [*singles, *wholes]:
         control += [f"alter vgain{bit} dc={0 if gain >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS)]
-        control += ["op", "let hold = i(vhold)", f"echo point gain {TRIM_HIGH_C:g} {OFFSET_MID}:{gain} $&hold"]
-    control += [f"alter vgain{bit} dc={0 if GAIN_MID >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS)]
-    # the hold is lifted by opening its resistor, so the transient keeps this sample's mismatch
-    control += [f"option temp={TRIM_LOW_C:g}", f"alter vtbsource dc={vtb_low:.7f}", "alter rhold 1e15",
-                "save v(fout)", "tran 10n 10u", "wrdata trim_oscillation.txt v(fout)"]
+        # echo rounds to six digits, so the value is printed, which gives numdgt digits
+        control += ["op", "let hold = i(vhold)", f"echo point gain {TRIM_HIGH_C:g} {OFFSET_MID}:{gain}", "print hold"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+
+def oscillation_deck(header, netlist, vtb_low):
+    """Core, mirror and oscillator at mid gain and the lower trim point, VTB from a source at the DAC's
+    mid-code voltage: the one transient of the sample, which gives its charge per period."""
+    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    lines = ["oscillator at mid codes", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
+             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", f"vtbsource vtb 0 {vtb_low:.7f}"]
+    for bit in range(GAIN_BITS):
+        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
+    lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
+              "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
+              # estimated wire loads, as the benches of the whole circuit place them
+              "cwire_iout iout 0 10f", "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
+              f".temp {TRIM_LOW_C:g}"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"tran {TRAN[0]:g} {TRAN[1]:g}",
+               "wrdata trim_oscillation.txt v(fout)"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
@@ -122,23 +146,48 @@ def offset_voltages(text):
 
 
 def sweep_currents(table, voltages):
-    """I_osc at the DAC's voltages, by interpolation on the VTB sweep."""
-    source, current = measure.column(table, "v-sweep", "vtbsource"), measure.column(table, "i(vhold)")
+    """I_osc at the DAC's voltages, from a polynomial through the VTB sweep.
+
+    The current is smooth in VTB, so a sextic through 13 points holds it to well under a part per million;
+    a fit that misses any point by more than FIT_TOLERANCE of its current fails."""
+    source = measure.column(table, "v-sweep", "vtbsource")
+    current = measure.column(table, "i(vhold)")
+    if len(source) < FIT_DEGREE + 3:
+        raise BenchError(f"{len(source)} points on the VTB sweep")
     if voltages.min() < source.min() or voltages.max() > source.max():
         raise BenchError(f"VTB from {voltages.min():.4f} to {voltages.max():.4f} V lies outside the sweep")
-    return np.interp(voltages, source, current)
+    if not np.all(current > 0):
+        raise BenchError("a current on the VTB sweep that is not positive, so the core did not start")
+    centre, half = (source.max() + source.min()) / 2, (source.max() - source.min()) / 2
+    fit = np.polynomial.Polynomial.fit((source - centre) / half, current, FIT_DEGREE)
+    worst = float(np.max(np.abs(fit((source - centre) / half) / current - 1)))
+    if worst > FIT_TOLERANCE:
+        raise BenchError(f"the fit through the VTB sweep misses a point by {worst:.2e}")
+    return fit((np.asarray(voltages) - centre) / half)
 
 
 def read_points(text):
-    points = {}
+    """Operating points printed as a 'point TAG TEMPERATURE OFFSET:GAIN' line and then 'hold = VALUE'."""
+    points, key = {}, None
     for line in text.splitlines():
-        if line.startswith("point"):
+        line = line.strip()
+        if key is not None:
+            found = VALUE.match(line)
+            if not found:
+                raise BenchError(f"no value after point {key}: {line!r}")
+            try:
+                points[key] = float(found[1])
+            except ValueError:
+                raise BenchError(f"unparsed value after point {key}: {line!r}") from None
+            key = None
+        elif line.startswith("point"):
             found = POINT.match(line)
             if not found:
                 raise BenchError(f"unparsed line: {line!r}")
-            tag, temperature, codes, value = found.groups()
-            offset, gain = (int(word) for word in codes.split(":"))
-            points[(tag, float(temperature), offset, gain)] = float(value)
+            tag, temperature, offset, gain = found.groups()
+            key = (tag, float(temperature), int(offset), int(gain))
+    if key is not None:
+        raise BenchError(f"no value after point {key}")
     return points
 
 
@@ -162,6 +211,10 @@ def figures(by_code, points, frequency):
 
     def to_frequency(value):
         return 1 / (charge / np.asarray(value) + T_FN)
+
+    # intercept of the untrimmed line at mid codes, through the two trim points
+    low_mid, high_mid = to_frequency(by_code[TRIM_LOW_C][OFFSET_MID]), to_frequency(by_code[TRIM_HIGH_C][OFFSET_MID])
+    intercept = float(TRIM_LOW_C - low_mid * (TRIM_HIGH_C - TRIM_LOW_C) / (high_mid - low_mid))
 
     # offset code from the ratio of charge times, as the tester forms it
     ratios = trim.ratio(to_frequency(by_code[TRIM_LOW_C]), to_frequency(by_code[TRIM_HIGH_C]))
@@ -202,6 +255,7 @@ def figures(by_code, points, frequency):
         "offset_step_c": offset_step, "gain_step_c": gain_step,
         "offset_code": offset, "gain_code": gain, "gain_ratio_needed": wanted,
         "freq_30c_mhz": frequency / 1e6,
+        "t0_mid_codes_c": intercept,
     }
 
 
@@ -220,10 +274,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist)))
-        text = run(folder, "macro", macro_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID],
-                                                voltages[TRIM_HIGH_C][OFFSET_MID]))
+        text = run(folder, "dc", dc_deck(header, netlist, voltages[TRIM_HIGH_C][OFFSET_MID]))
         by_code = {temperature: sweep_currents(measure.read_table(folder / f"sweep_{index}.txt"), voltages[temperature])
                    for index, temperature in enumerate(TEMPERATURES)}
+        run(folder, "oscillation", oscillation_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID]))
         table = measure.read_table(folder / "trim_oscillation.txt")
         frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"))
         values = figures(by_code, read_points(text), frequency)

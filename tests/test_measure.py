@@ -142,6 +142,16 @@ def test_settle_time_follows_the_last_long_period(slow_until):
     assert measure.settle_time(time, supply, output) == pytest.approx(expected, abs=5e-9)
 
 
+def test_settle_time_passes_a_lone_short_period():
+    # one period 1.4 % short among the last five, as a 10 ns time step gives at 125 C
+    period = 0.7e-6
+    edges = 10.5e-6 + np.arange(60) * period
+    edges[-3:] -= 10e-9
+    time, output = pulse_train(edges, 50e-9, edges[-1] + 0.5e-6, step=2e-9)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.8
+    assert measure.settle_time(time, supply, output) == pytest.approx(0.5e-6, abs=5e-9)
+
+
 def test_settle_time_of_a_dead_oscillator_fails():
     time = np.linspace(0, 100e-6, 10001)
     supply = np.clip(time / 10e-6, 0, 1) * 1.8

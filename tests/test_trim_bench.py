@@ -58,10 +58,12 @@ def test_slow_part_needs_more_gain():
 
 
 def test_read_points_and_refuse_garbled_lines():
-    text = "point offset 30 5:2048 1.5e-06\nother line\n"
-    assert trim_bench.read_points(text) == {("offset", 30.0, 5, 2048): 1.5e-6}
-    with pytest.raises(BenchError):
-        trim_bench.read_points("point offset 30 5:2048\n")
+    text = "point gain 110 128:5\nhold = 1.234567890e-06\nother line\npoint gain 110 128:6\nhold = 2.5e-06\n"
+    assert trim_bench.read_points(text) == {("gain", 110.0, 128, 5): 1.23456789e-6, ("gain", 110.0, 128, 6): 2.5e-6}
+    for garbled in ("point gain 110 128:5\n", "point gain 110 128:5\nother line\n", "point gain 110 128\nhold = 1e-6\n",
+                    "point gain 110 128:5\nhold = 1.2.3e-6\n"):
+        with pytest.raises(BenchError):
+            trim_bench.read_points(garbled)
 
 
 def test_missing_point_fails():
@@ -94,7 +96,8 @@ def test_short_offset_table_fails():
 
 def test_decks_read_the_header_and_netlist():
     for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice"),
-                 trim_bench.macro_deck("/run/header.spice", "/run/cells.spice", 0.45, 0.45)):
+                 trim_bench.dc_deck("/run/header.spice", "/run/cells.spice", 0.45),
+                 trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
         assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
 
 
@@ -120,8 +123,44 @@ def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
         trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]))
 
 
+def sweep(current):
+    source = np.linspace(*trim_bench.SWEEP[:2], 13)
+    return {"v-sweep": source, "i(vhold)": current(source)}
+
+
+def test_sweep_gives_a_smooth_current_between_its_points():
+    def curve(vtb):
+        return 2.9e-6 * (1 + 0.4 * (vtb - 0.45) + 3.0 * (vtb - 0.45) ** 2)
+    voltages = np.array([0.3854, 0.41, 0.4493, 0.5127])
+    assert trim_bench.sweep_currents(sweep(curve), voltages) == pytest.approx(curve(voltages), rel=1e-9)
+
+
 def test_sweep_outside_the_dac_range_fails():
-    table = {"v-sweep": np.linspace(0.36, 0.54, 181), "i(vhold)": np.linspace(1e-6, 4e-6, 181)}
-    assert trim_bench.sweep_currents(table, np.array([0.45]))[0] == pytest.approx(2.5e-6)
+    table = sweep(lambda vtb: 1e-6 + 2e-5 * vtb)
     with pytest.raises(BenchError):
         trim_bench.sweep_currents(table, np.array([0.30, 0.45]))
+
+
+def test_sweep_that_the_fit_cannot_follow_fails():
+    # a kink of 1 % at 0.45 V, as a branch that switches half-way would give
+    table = sweep(lambda vtb: 3e-6 * (1 + 0.01 * (vtb > 0.45)))
+    with pytest.raises(BenchError):
+        trim_bench.sweep_currents(table, np.array([0.45]))
+
+
+def test_short_or_dead_sweep_fails():
+    table = sweep(lambda vtb: 1e-6 + 2e-5 * vtb)
+    short = {name: values[:5] for name, values in table.items()}
+    with pytest.raises(BenchError):
+        trim_bench.sweep_currents(short, np.array([0.45]))
+    dead = dict(table, **{"i(vhold)": table["i(vhold)"] - 1.0e-5})
+    with pytest.raises(BenchError):
+        trim_bench.sweep_currents(dead, np.array([0.45]))
+
+
+def test_untrimmed_intercept_of_a_nominal_part():
+    by_code, points, frequency = part(nominal_code=OFFSET_MID)
+    values = trim_bench.figures(by_code, points, frequency)
+    assert values["t0_mid_codes_c"] == pytest.approx(T_0N, abs=0.05)
+    by_code, points, frequency = part(nominal_code=OFFSET_MID - 10)
+    assert trim_bench.figures(by_code, points, frequency)["t0_mid_codes_c"] == pytest.approx(T_0N + 2.0, abs=0.05)

@@ -7,6 +7,9 @@ BASE_UNITS = 16
 COARSE_BITS = 5
 FINE_BITS = 7
 BIAS_UNITS = 4
+# the upper fine bits are parallel copies of one stack, because a short stack carries less than
+# its share (two in series give 1/2.11 unit) and a carry into such a bit left a 0.49 % gap
+ELEMENT_DEPTH = 8
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -78,14 +81,20 @@ def build():
         lines.append("")
 
     for bit in range(FINE_BITS):
-        depth = 2 ** (FINE_BITS - 1 - bit)
-        lines.append(f"* fine bit {bit}, {depth} units in series for 1/{depth} unit")
-        node = "VDD"
-        for index in range(depth):
-            lower = f"fine{bit}_s{index + 1}"
-            lines.append(unit_main(f"MF{bit}_{index}", lower, node))
-            node = lower
-        lines.append(unit_cascode(f"MF{bit}C", f"fine{bit}", node))
+        share = 2 ** (FINE_BITS - 1 - bit)
+        depth = max(share, ELEMENT_DEPTH)
+        copies = depth // share
+        if copies == 1:
+            lines.append(f"* fine bit {bit}, {depth} units in series for 1/{depth} unit")
+        else:
+            lines.append(f"* fine bit {bit}, {copies} stacks of {depth} units, each with its own cascode")
+        for copy in range(copies):
+            node = "VDD"
+            for index in range(depth):
+                lower = f"fine{bit}_c{copy}_s{index + 1}"
+                lines.append(unit_main(f"MF{bit}_{copy}_{index}", lower, node))
+                node = lower
+            lines.append(unit_cascode(f"MF{bit}_{copy}C", f"fine{bit}", node))
         lines.extend(steering(f"F{bit}", f"fine{bit}", bit))
         lines.append("")
 
