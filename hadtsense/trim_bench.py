@@ -27,13 +27,14 @@ from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_
 OFFSET_BITS, GAIN_BITS = 8, 12
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, 125.0)
 RAMP_HOLD = 0.3
-SWEEP = (0.375, 0.525, 12.5e-3)
+SWEEP = np.linspace(0.38, 0.52, 9)
 FIT_DEGREE = 6
 # a sextic follows the tt sweeps to 0.4 ppm; 2 ppm is 0.0005 C at 125 C
 FIT_TOLERANCE = 2e-6
 TRAN = (10e-9, 10e-6)
 SUPERPOSITION_TOLERANCE = 2e-3
-POINT = re.compile(r"^point (\S+) (\S+) (\d+):(\d+)\s*$")
+POINT = re.compile(r"^point gain (\S+) (\d+):(\d+)\s*$")
+VTB_POINT = re.compile(r"^point vtb (\S+) (\S+)\s*$")
 VALUE = re.compile(r"^hold\s*=\s*(\S+)\s*$")
 
 
@@ -76,10 +77,13 @@ def dc_deck(header, netlist, vtb_high):
         lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
     lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
 ]
-    control = ["set wr_singlescale", "set wr_vecnames"]
-    for index, temperature in enumerate(TEMPERATURES):
-        control += [f"option temp={temperature:g}", f"dc vtbsource {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
-                    f"wrdata sweep_{index}.txt i(vhold)"]
+    control = []
+    # one operating point a voltage, each from the last solution: a dc sweep took twice as long here
+    for temperature in TEMPERATURES:
+        control.append(f"option temp={temperature:g}")
+        for vtb in SWEEP:
+            control += [f"alter vtbsource dc={vtb:.6f}", "op", "let hold = i(vhold)",
+                        f"echo point vtb {temperature:g} {vtb:.6f}", "print hold"]
     control += [f"option temp={TRIM_HIGH_C:g}", f"alter vtbsource dc={vtb_high:.7f}"]
     singles, wholes = gain_probes()
     for gain in [*singles, *wholes]:
@@ -148,7 +152,7 @@ def offset_voltages(text):
 def sweep_currents(table, voltages):
     """I_osc at the DAC's voltages, from a polynomial through the VTB sweep.
 
-    The current is smooth in VTB, so a sextic through 13 points holds it to well under a part per million;
+    The current is smooth in VTB, so a sextic through nine points holds it to well under a part per million;
     a fit that misses any point by more than FIT_TOLERANCE of its current fails."""
     source = measure.column(table, "v-sweep", "vtbsource")
     current = measure.column(table, "i(vhold)")
@@ -167,7 +171,10 @@ def sweep_currents(table, voltages):
 
 
 def read_points(text):
-    """Operating points printed as a 'point TAG TEMPERATURE OFFSET:GAIN' line and then 'hold = VALUE'."""
+    """Operating points, each a 'point' line and then 'hold = VALUE'.
+
+    A gain probe is 'point gain TEMPERATURE OFFSET:GAIN' and a point of the VTB sweep is
+    'point vtb TEMPERATURE VOLTS'."""
     points, key = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -181,14 +188,28 @@ def read_points(text):
                 raise BenchError(f"unparsed value after point {key}: {line!r}") from None
             key = None
         elif line.startswith("point"):
-            found = POINT.match(line)
-            if not found:
-                raise BenchError(f"unparsed line: {line!r}")
-            tag, temperature, offset, gain = found.groups()
-            key = (tag, float(temperature), int(offset), int(gain))
+            found, sweep = POINT.match(line), VTB_POINT.match(line)
+            try:
+                if found:
+                    key = ("gain", float(found[1]), int(found[2]), int(found[3]))
+                elif sweep:
+                    key = ("vtb", float(sweep[1]), float(sweep[2]))
+                else:
+                    raise ValueError
+            except ValueError:
+                raise BenchError(f"unparsed line: {line!r}") from None
     if key is not None:
         raise BenchError(f"no value after point {key}")
     return points
+
+
+def sweep_table(points, temperature):
+    """The VTB sweep of one temperature from the operating points, in the form of a wrdata table."""
+    found = sorted((key[2], value) for key, value in points.items() if key[0] == "vtb" and key[1] == temperature)
+    if not found:
+        raise BenchError(f"no point of the VTB sweep at {temperature:g} C")
+    source, current = (np.array(values) for values in zip(*found))
+    return {"v-sweep": source, "i(vhold)": current}
 
 
 def figures(by_code, points, frequency):
@@ -259,7 +280,12 @@ def figures(by_code, points, frequency):
     }
 
 
+# the settings of the sign-off's own start-up file that these decks rely on: one thread, ten digits
+SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+
+
 def run(folder, name, text):
+    (folder / ".spiceinit").write_text(SPICE_INIT)
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
@@ -275,12 +301,13 @@ def main():
     try:
         voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist)))
         text = run(folder, "dc", dc_deck(header, netlist, voltages[TRIM_HIGH_C][OFFSET_MID]))
-        by_code = {temperature: sweep_currents(measure.read_table(folder / f"sweep_{index}.txt"), voltages[temperature])
-                   for index, temperature in enumerate(TEMPERATURES)}
+        points = read_points(text)
+        by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
+                   for temperature in TEMPERATURES}
         run(folder, "oscillation", oscillation_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID]))
         table = measure.read_table(folder / "trim_oscillation.txt")
         frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"))
-        values = figures(by_code, read_points(text), frequency)
+        values = figures(by_code, points, frequency)
     except (BenchError, measure.MeasureError, trim.TrimError) as error:
         print(f"error: trim: {error}")
         return 1

@@ -66,6 +66,18 @@ def test_read_points_and_refuse_garbled_lines():
             trim_bench.read_points(garbled)
 
 
+def test_read_sweep_points_into_a_table():
+    text = "\n".join(f"point vtb -40 {vtb:.6f}\nhold = {1e-6 + vtb * 1e-6:.9e}" for vtb in trim_bench.SWEEP[::-1])
+    text += "\npoint vtb 30 0.450000\nhold = 5e-06\n"
+    table = trim_bench.sweep_table(trim_bench.read_points(text), -40.0)
+    assert np.all(np.diff(table["v-sweep"]) > 0)
+    assert table["i(vhold)"] == pytest.approx(1e-6 + trim_bench.SWEEP * 1e-6)
+    with pytest.raises(BenchError):
+        trim_bench.sweep_table(trim_bench.read_points(text), 125.0)
+    with pytest.raises(BenchError):
+        trim_bench.read_points("point vtb -40 0.4x\nhold = 1e-6\n")
+
+
 def test_missing_point_fails():
     by_code, points, frequency = part()
     del points[("gain", 110.0, OFFSET_MID, 16)]
@@ -124,7 +136,7 @@ def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
 
 
 def sweep(current):
-    source = np.linspace(*trim_bench.SWEEP[:2], 13)
+    source = trim_bench.SWEEP
     return {"v-sweep": source, "i(vhold)": current(source)}
 
 
