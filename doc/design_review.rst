@@ -29,7 +29,8 @@ built yet, and the row then also stands in signoff/pending.
      - Misses trim_error
      - The OTA and the pulse stage are biased from copies of I_core, so their delays scale as
        1/I_osc. The fixed gate delay t_f is held to 4 ns and its nominal value is frozen.
-     - oscillation bench prints t_f_ns at every corner. trim_error: not yet run.
+     - oscillation bench prints t_f_ns at every corner (2.33 ns at tt, schematic). trim_error:
+       not yet run.
    * - R3
      - With a dead time, f is not proportional to the gain ratio, so a part read at
        mid gain has its T_0 picked 1.1 to 1.4 C wrong.
@@ -83,3 +84,30 @@ built yet, and the row then also stands in signoff/pending.
      - The window is the gain trim's capture range, 0.65 to 1.5 MHz, the gain range was
        widened to match and the typical part is centred at 0.97 to 1.0 MHz.
      - frequency_corners at every corner and the gain_range row
+   * - C1
+     - One oscillator transient a sample, at one temperature, cannot separate the OTA's delay
+       term from t_f nor show it change with temperature. With that term at 5 % of the period at
+       30 C, -40 C reads about -0.8 C wrong after the two-point trim and no row reports it.
+     - Misses trim_error
+     - The model bench simulates the oscillator alone at -40, 30, 110 and 125 C at each corner,
+       fed with the core current of that temperature, and the model takes the period from those
+       runs (rule in the model note).
+     - trim_error: not yet run (model bench not built, on the pending list)
+   * - C2
+     - A model bench that trims and reads at the corner's own supply cancels the supply term.
+       A 0.6 % change between 1.8 and 1.98 V reads 1.4 C at 125 C and would not be seen.
+     - Misses trim_error
+     - The bench simulates the blocks at 1.8 V for the tester's readings and again at the
+       corner's supply for the error, with the codes kept (rule in the model note).
+     - trim_error at the fast and slow corners: not yet run (model bench not built, on the
+       pending list)
+   * - C3
+     - A 20 nA minimum on every gain leg at -40 C makes the smallest fine step about 1.5 % of f,
+       3.4 C at 125 C against the 0.3 C step limit.
+     - Misses gain_step
+     - The minimum was dropped for the fine legs. Fine bits 0 to 2 are series stacks of 64, 32
+       and 16 unit devices and bits 3 to 6 are parallel stacks of eight, all on the coarse legs'
+       gate. The off legs leak 22 pA at tt and 128 pA at ff (0.005 % of the oscillator current)
+       at 125 C and code 0, from an operating point of the mirror at 1.8 V.
+     - gain_step row at every corner (trim bench), leakage from a development operating point
+       at tt and ff, 125 C

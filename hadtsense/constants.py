@@ -2,7 +2,7 @@
 
 F_27 = 1.000e6
 T_0N = -103.0
-T_FN = 4.0e-9
+T_FN = 2.33e-9
 
 OFFSET_CODES = 256
 OFFSET_MID = 128
