@@ -106,3 +106,20 @@ one 10 ns time step. The settled-oscillation check of the start-up measurement c
 spread of the last five periods with 1 % and refused the run. It now compares the mean of the
 last five periods with the mean of the five before, which still refuses an oscillation that has
 not settled but not a lone short period.
+
+Offset voltage did not reach the PTAT output
+--------------------------------------------
+
+The trim bench at tt (schematic, 16 mismatch samples) found the tester's ratio P(30)/P(110)
+moving by only about 0.3 % over all 256 offset codes, which shifts T_0 by about 2.7 C, while
+the untrimmed T_0 of the samples spread from -215.6 to -194.6 C. In several samples the ratio
+also turned inside the range, so the tester rejected every sample. The cause is in the PTAT
+generator. The tails of pairs 2 and 3 run in triode (65 mV across the pair-2 tail at 30 C and
+mid code), and their current, which sets the pairs' ratio K(T) and with it the curvature
+cancellation, is what V_TB mainly moves. V_TB therefore reaches V_PTAT with a gain of about 0.2
+and acts on the current more like a gain than an offset. The fix needs the pairs' tails in
+saturation over every code, temperature and corner, which moves the convex term from the
+triode tails to the pairs' inversion level and means a new curvature balance. A search over the
+pair sizes with a raised DAC range reached saturated tails (34 to 72 mV of margin) and a gain
+of about 1.2 from V_TB to V_PTAT, but its nonlinearity stayed at 2.2 to 4.4 C, so the present
+core is kept and the four trim rows stand on the pending list.
