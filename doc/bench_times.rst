@@ -59,3 +59,58 @@ A whole CI run therefore needs about 10,700 CPU seconds: about 22 minutes on 8 c
 pack well, and about 90 minutes on 2 cores. The longest single run is a start-up transient of
 about 9 minutes. The trim bench is the largest share, and within it the 53 operating points
 (about 90 s), so they are the first place to cut if CI grows.
+
+Measured CI run
+---------------
+
+One whole CI run (``bash .ci/run`` on a clean clone, with an empty HOME) took 62 minutes of wall
+time and 344 CPU minutes on the 8-core machine, while a core design search kept about three of
+the cores busy. The wall time of each bench's runs, read from the run folders and inflated by that
+sharing, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed wall time (s)
+     - Longest run (s)
+   * - trim
+     - 48
+     - 15790
+     - 497
+   * - startup
+     - 6
+     - 5720
+     - 1403
+   * - supply
+     - 3
+     - 1660
+     - 693
+   * - core_linearity
+     - 3
+     - 1330
+     - 457
+   * - oscillation
+     - 4
+     - 680
+     - 204
+   * - current
+     - 1
+     - 190
+     - 186
+   * - core_startup
+     - 6
+     - 15
+     - 4
+   * - core_loop
+     - 3
+     - 7
+     - 2
+
+The estimate above was low by about a factor of two. A mismatch sample of the trim bench ran for
+about 240 CPU seconds against 142 s for the nominal one at tt, and the start-up transients at the
+fast corner ran for over 20 minutes. Even on idle cores the run needs about 43 minutes on 8 cores
+and close to 3 hours on 2, which misses the 30-minute aim. The trim bench's operating points and
+the length of the start-up transients are the places to cut, and the aim stands on the pending list
+until a run meets it.

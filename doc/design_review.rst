@@ -29,8 +29,8 @@ built yet, and the row then also stands in signoff/pending.
      - Misses trim_error
      - The OTA and the pulse stage are biased from copies of I_core, so their delays scale as
        1/I_osc. The fixed gate delay t_f is held to 4 ns and its nominal value is frozen.
-     - oscillation bench prints t_f_ns at every corner (2.33 ns at tt, schematic). trim_error:
-       not yet run.
+     - oscillation bench prints t_f_ns at every corner (CI run, schematic: 2.33 ns at tt, 3.51 ns
+       at slow, 1.75 ns at fast). trim_error: not yet run.
    * - R3
      - With a dead time, f is not proportional to the gain ratio, so a part read at
        mid gain has its T_0 picked 1.1 to 1.4 C wrong.
@@ -54,29 +54,34 @@ built yet, and the row then also stands in signoff/pending.
      - Segmented gain: coarse binary unit legs and a fine binary sub-DAC spanning about two
        unit legs, so a carry error leaves overlap, never a gap.
      - gain_step row across every coarse carry, 16 seeds at three corners (trim bench), and
-       the startup row
+       the startup row (met, 33.2 us at fast, -40 C). The gain_step row is not measured yet,
+       because the tester rejects the samples on their offset ratio.
    * - R6
      - A PMOS-input OTA cannot pull above its tail node (0.85 to 0.95 V at fast, 1.98 V, 125 C),
        while a balanced inverter switches at 0.9 to 1.0 V, so the oscillator can stall.
      - Blocks the design at the fast corner
      - The OTA output rises at the crossing and the inverter after it is skewed with a strong
        NMOS, so its threshold lies inside the OTA's swing.
-     - oscillation bench prints both swing margins at every corner. Crossing runs: not yet run.
+     - oscillation bench prints both swing margins at every corner (CI run, schematic: at least
+       0.388 V above and 0.658 V below, both at fast). Crossing runs: not yet run.
    * - R7
      - A supply error reads as delta (T - T_0), so the plan's 0.40 % for 0.18 V reads 0.94 C at
        125 C, and M7's drain followed VDD one for one.
      - Misses trim_error
      - 0.26 % for 0.18 V at 125 C, M7 gets its own cascode, the headroom is stacked at slow,
        125 C and 1.62 V.
-     - supply_error row at every corner. trim_error at the fast corner and the supply run at
-       125 C: not yet run.
+     - supply_error row at every corner (CI run, schematic: 0.30 C at tt, 0.65 C at slow, and at
+       fast a run refused for a runt output pulse, 0.91 C without it). trim_error at the fast
+       corner and the supply run at 125 C: not yet run.
    * - R8
      - A trim bench of whole-circuit readings needs about 14 transients a sample, and the whole
        CI run came to about 81 minutes on 8 cores.
      - Blocks the design
      - Trim ranges and steps come from DC operating points over codes, with one oscillator
        transient a sample.
-     - Measured CPU time of every bench in the bench time note, and the CI time of every landing
+     - Measured CPU time of every bench in the bench time note, and the CI time of every run.
+       The first whole run took 62 minutes on 8 cores and misses the 30-minute aim, which stands
+       on the pending list.
    * - R9
      - The fast corner's frequency at 27 C lies at 1.39 to 1.41 MHz against a window that ended
        at 1.4 MHz.

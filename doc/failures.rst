@@ -123,3 +123,15 @@ triode tails to the pairs' inversion level and means a new curvature balance. A 
 pair sizes with a raised DAC range reached saturated tails (34 to 72 mV of margin) and a gain
 of about 1.2 from V_TB to V_PTAT, but its nonlinearity stayed at 2.2 to 4.4 C, so the present
 core is kept and the four trim rows stand on the pending list.
+
+Runt pulses on the output
+-------------------------
+
+In the CI run of the first circuit the output gave a runt pulse now and then, a rise to about
+0.97 V some 15 to 18 ns after a full pulse: in the supply bench at the fast corner and 37 C, and in
+the trim bench's 30 C transient of one tt and one fast mismatch sample. The frequency measurement
+counted it as an edge, so the fast corner's supply figure came out as 0.32 C from a slope three
+times too steep. The measurement now refuses a reading with a period shorter than half the median,
+because a counter on the output may see the same edge. The cause in the pulse stage or latch, or a
+time step of 10 ns that is too coarse there, is not found yet, and the supply row at the fast corner
+stands on the pending list with 0.91 C, read with that edge removed by hand.

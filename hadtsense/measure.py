@@ -65,12 +65,21 @@ def edges(time, values, edge="rise", level=None):
     return crossings(time, values, level, edge)
 
 
+RUNT_SHARE = 0.5
+
+
 def frequency(time, values, skip=2, edge="rise", least=3):
     """Mean frequency over whole periods, after the first skip periods."""
     found = edges(time, values, edge)
     if len(found) < skip + least + 1:
         raise MeasureError(f"{len(found)} {edge} edges, too few for {least} periods after {skip} skipped")
     used = found[skip:]
+
+    # a runt output pulse adds an edge that a counter may also see, so it voids the reading
+    periods = np.diff(used)
+    if np.min(periods) < RUNT_SHARE * np.median(periods):
+        raise MeasureError(f"a period of {np.min(periods) * 1e9:.3g} ns against a median of "
+                           f"{np.median(periods) * 1e9:.3g} ns, so the output gave a spurious edge")
     return (len(used) - 1) / (used[-1] - used[0])
 
 

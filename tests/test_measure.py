@@ -28,6 +28,15 @@ def test_frequency_of_a_pulse_train_is_not_half_or_double():
     assert measure.frequency(time, values) == pytest.approx(0.8e6, rel=1e-3)
 
 
+def test_a_runt_pulse_between_periods_fails():
+    starts = list(np.arange(0.5e-6, 14e-6, 1.25e-6))
+    time, values = pulse_train(starts, 50e-9, 15e-6)
+    runt = (time >= 8.2e-6) & (time < 8.202e-6)
+    values[runt] = 1.0
+    with pytest.raises(MeasureError):
+        measure.frequency(time, values)
+
+
 def test_rise_and_fall_are_not_swapped():
     time, values = pulse_train([1e-6], 200e-9, 2e-6)
     assert measure.crossings(time, values, 0.9, "rise")[0] == pytest.approx(1e-6, abs=2e-9)

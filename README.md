@@ -28,7 +28,42 @@ OFS[7:0] --^               (hadt_ptat,          ^  GAIN[11:0]   |  VPB, VPC   (C
 
 ## Results
 
-RESULTS_TABLE
+Figures of a CI run of the present circuit (`signoff run signoff/hadtsense.toml` on a clean
+clone, tt, slow and fast corners, 16 mismatch samples a corner for the trim rows). Every figure is
+from the schematic. No row is signed off, and every row that is not met stands on the pending list.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| nonlinearity | at most 0.5 C | 0.416 C | tt (slow 0.286, fast 0.342) | met on the schematic, layout not drawn |
+| trim_error | at most 2.0 C | | | not measured, model not built |
+| offset_range | at least 0 LSB | | | not measured, the tester rejects 47 of 48 samples |
+| gain_range | at least 0 LSB | | | not measured, as offset_range |
+| offset_step | at most 0.3 C | | | not measured, as offset_range |
+| gain_step | at most 0.3 C | | | not measured, as offset_range |
+| supply_error | at most 1.0 C | 0.652 C | slow, 27 C | met as printed, but the fast figure (0.325 C) counted a runt pulse and reads 0.91 C without it, see the design failures |
+| startup | at most 50 us | 33.2 us | fast, -40 C | met |
+| supply_current | at most 60 uA | 25.7 uA | tt | met |
+| model_agreement | at most 2 % | | | not measured, model not built |
+| one_point_error (stretch) | at most 3.0 C | | | not measured, model not built |
+| frequency_typical | 0.95 to 1.05 MHz | 1.014 MHz | tt | met |
+| frequency_corners | 0.65 to 1.5 MHz | 1.358 MHz | fast, 27 C (slow 0.815) | met |
+| loop_stability | at most 10 % | 2.2e-5 % | tt | met |
+| core_startup | at most 1 % | 0.154 % | slow, 1 us ramp | met |
+
+The oscillation bench also prints the fixed gate delay t_f (2.33 ns at tt, 3.51 ns at slow,
+1.75 ns at fast) and the comparator's swing margins (at least 0.388 V, at fast).
+
+## Nominal line
+
+The tester trims every part onto one nominal line, f = F_27 (T - T_0n) / (27 C - T_0n), and
+forms its offset ratio from charge times 1/f - t_fn. Both constants were taken from the typical
+corner at mid codes without mismatch (schematic) and are frozen in hadtsense/constants.py.
+
+| constant | value | source |
+|---|---|---|
+| F_27 | 1.000 MHz | nominal frequency at 27 C |
+| T_0n | -204.65 C | line through the 30 and 110 C frequencies of the trim bench's operating points at tt |
+| t_fn | 2.33 ns | fixed gate delay (t_f_ns) of the oscillation bench at tt |
 
 ## Use
 
@@ -56,5 +91,5 @@ CI prints, and that the macro is not signed off.
 | benches/ | ngspice decks of the benches |
 | hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the curvature model |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | design notes, design review table, bench times |
+| doc/ | core design note, design failures, design review table, model rules, bench times |
 | tests/ | tests of the Python package |
