@@ -80,7 +80,8 @@ Line and linearity
 
 With the real offset DAC at mid code and the mirror's input as its load, the core_linearity bench
 gives a nonlinearity of 0.416 C at tt (``signoff sim signoff/hadtsense.toml core_linearity
---corner tt``, schematic). The slow and fast corners are judged in CI, and the README's table
+--corner tt``, schematic). At the default tolerances the bench's 85 C point sits about 700 ppm
+low, and a development run of the same sweep with a tighter reltol gave 0.400 C. The slow and fast corners are judged in CI, and the README's table
 holds the figures of the last CI run. The frequency at mid codes rises by 0.41 %/K at 27 C
 (supply bench at tt, schematic), and its line through the 30 and 110 C points meets zero at -204.65 C (trim bench operating
 points at tt without mismatch, schematic). This intercept is frozen as T_0n. It lies far below
@@ -95,5 +96,6 @@ The offset code does not work yet. The tails of pairs 2 and 3 in triode carry th
 and V_TB moves the current mainly through them, so it changes the gain more than the intercept.
 Over all 256 codes T_0 moves by about 2.7 C, against an untrimmed spread from -215.6 to
 -194.6 C over the 16 mismatch samples at tt, and the tester's ratio turns inside the range in
-several samples. The design failure note has the cause and the direction of the fix, and the
-four trim rows stand on the pending list.
+several samples. The design failure note has the cause and a second design, with saturated
+tails and a boost current for the convex term, that works on the core alone. The four trim rows
+stand on the pending list.

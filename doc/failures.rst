@@ -119,10 +119,22 @@ mid code), and their current, which sets the pairs' ratio K(T) and with it the c
 cancellation, is what V_TB mainly moves. V_TB therefore reaches V_PTAT with a gain of about 0.2
 and acts on the current more like a gain than an offset. The fix needs the pairs' tails in
 saturation over every code, temperature and corner, which moves the convex term from the
-triode tails to the pairs' inversion level and means a new curvature balance. A search over the
-pair sizes with a raised DAC range reached saturated tails (34 to 72 mV of margin) and a gain
-of about 1.2 from V_TB to V_PTAT, but its nonlinearity stayed at 2.2 to 4.4 C, so the present
-core is kept and the four trim rows stand on the pending list.
+triode tails elsewhere and means a new curvature balance.
+
+A second design was worked out on the core alone. Every unit sink becomes w=8 l=2, pair 2 gets a
+wide LVT input side, the DAC mid voltage moves from 0.45 to 0.53 V and pair 1 lifts more, so every
+tail and pair source keeps 50 mV over its saturation voltage at every code, temperature and corner.
+The convex term then comes from a boost current, an LVT diode mirrored into standard sinks, which
+grows faster than the unit current when hot and is added to both the dense side and the tail of
+pairs 2 and 3. The loop capacitor grows to about 2.9 pF for the boost mirrors' poles. In operating
+points and the core benches (schematic) V_TB reaches V_PTAT with a gain of 1.13 to 1.46, the ratio
+rises strictly with the code at tt, slow and fast, one code moves T_0 by about 0.31 C, and the
+core_linearity bench gives 0.350, 0.439 and 0.489 C at tt, slow and fast. Saturated pairs alone,
+without the boost, could not reach the curvature needed at a T_0 near -205 C. This design is not
+in the circuit yet, because the whole-circuit benches (oscillation, supply, startup, trim) have
+not been run on it. Its open points are the M7 cascode bias source, which drops out at the highest
+code, 125 C and 1.62 V, a replica cascode 34 mV short of saturation at fast, 125 C, and a T_0
+shift of 0.31 C a code, close to the 0.3 C step limit. The four trim rows stand on the pending list until it is.
 
 Runt pulses on the output
 -------------------------
