@@ -67,12 +67,13 @@ corner at mid codes without mismatch (schematic) and are frozen in hadtsense/con
 
 ## Use
 
-Two commands set up and run everything on a fresh machine:
+Two commands run the main job and the tests:
 
-    bash .ci/run      # installs what the project uses, then runs make test
     make              # the whole circuit at tt: frequency and supply current
+    make test         # what CI runs: the Python tests, then signoff run on every configuration in signoff/
 
-`make test` runs the Python tests and then `signoff run` on every configuration in signoff/.
+On a fresh machine `bash .ci/run` installs the Python packages that the project uses (NumPy and
+pytest) and then runs `make test`.
 `make curvature` prints the core's curvature hand model, and `make poly-study` compares
 res_high_po with res_generic_po in the core.
 
