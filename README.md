@@ -74,6 +74,7 @@ Two commands run the main job and the tests:
 
 On a fresh machine `bash .ci/run` installs the Python packages that the project uses (NumPy and
 pytest) and then runs `make test`.
+
 `make curvature` prints the core's curvature hand model, and `make poly-study` compares
 res_high_po with res_generic_po in the core.
 
