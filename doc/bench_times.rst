@@ -108,9 +108,12 @@ sharing, was:
      - 7
      - 2
 
+A second whole run of the same circuit on a clean clone, with the cores otherwise idle, took 42
+minutes of wall time and 279 CPU minutes and ended SIGNOFF OPEN.
+
 The estimate above was low by about a factor of two. A mismatch sample of the trim bench ran for
 about 240 CPU seconds against 142 s for the nominal one at tt, and the start-up transients at the
-fast corner ran for over 20 minutes. Even on idle cores the run needs about 43 minutes on 8 cores
-and close to 3 hours on 2, which misses the 30-minute aim. The trim bench's operating points and
+fast corner ran for over 20 minutes. Even on idle cores the run needs 42 minutes on 8 cores, and
+would need well over 2 hours on 2, which misses the 30-minute aim. The trim bench's operating points and
 the length of the start-up transients are the places to cut, and the aim stands on the pending list
 until a run meets it.
