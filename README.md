@@ -28,8 +28,8 @@ OFS[7:0] --^               (hadt_ptat,          ^  GAIN[11:0]   |  VPB, VPC   (C
 
 ## Results
 
-Figures of a CI run of the present circuit (`signoff run signoff/hadtsense.toml` on a clean
-clone, tt, slow and fast corners, 16 mismatch samples a corner for the trim rows). Every figure is
+Figures of the last CI run of the present circuit (`signoff run signoff/hadtsense.toml` on a
+clean clone, ending SIGNOFF OPEN, tt, slow and fast corners, 16 mismatch samples a corner for the trim rows). Every figure is
 from the schematic. No row is signed off, and every row that is not met stands on the pending list.
 
 | row | limit | worst | where | status |
@@ -40,7 +40,7 @@ from the schematic. No row is signed off, and every row that is not met stands o
 | gain_range | at least 0 LSB | | | not measured, as offset_range |
 | offset_step | at most 0.3 C | | | not measured, as offset_range |
 | gain_step | at most 0.3 C | | | not measured, as offset_range |
-| supply_error | at most 1.0 C | 0.652 C | slow, 27 C | met as printed, but the fast figure (0.325 C) counted a runt pulse and reads 0.91 C without it, see the design failures |
+| supply_error | at most 1.0 C | 0.652 C | slow, 27 C (tt 0.301) | met at tt and slow, the fast run is refused for a runt output pulse and reads 0.91 C without it, see the design failures |
 | startup | at most 50 us | 33.2 us | fast, -40 C | met |
 | supply_current | at most 60 uA | 25.7 uA | tt | met |
 | model_agreement | at most 2 % | | | not measured, model not built |
