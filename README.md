@@ -40,7 +40,7 @@ from the schematic. No row is signed off, and every row that is not met stands o
 | gain_range | at least 0 LSB | | | not measured, as offset_range |
 | offset_step | at most 0.3 C | | | not measured, as offset_range |
 | gain_step | at most 0.3 C | | | not measured, as offset_range |
-| supply_error | at most 1.0 C | 0.652 C | slow, 27 C (tt 0.301) | met at tt and slow, the fast run is refused for a runt output pulse and reads 0.91 C without it, see the design failures |
+| supply_error | at most 1.0 C | | | not measured as a row: tt (0.301 C) and slow (0.652 C) are within the limit, the fast run is refused for a runt output pulse and reads 0.91 C without it, see the design failures |
 | startup | at most 50 us | 33.2 us | fast, -40 C | met |
 | supply_current | at most 60 uA | 25.7 uA | tt | met |
 | model_agreement | at most 2 % | | | not measured, model not built |
