@@ -143,7 +143,51 @@ In the CI run of the first circuit the output gave a runt pulse now and then, a 
 0.97 V some 15 to 18 ns after a full pulse: in the supply bench at the fast corner and 37 C, and in
 the trim bench's 30 C transient of one tt and one fast mismatch sample. The frequency measurement
 counted it as an edge, so the fast corner's supply figure came out as 0.32 C from a slope three
-times too steep. The measurement now refuses a reading with a period shorter than half the median,
-because a counter on the output may see the same edge. The cause in the pulse stage or latch, or a
-time step of 10 ns that is too coarse there, is not found yet, and the supply row at the fast corner
-stands on the pending list with 0.91 C, read with that edge removed by hand.
+times too steep. The measurement still refuses a reading with a period shorter than half the
+median, because a counter on the output may see the same edge. The cause was the 10 ns step acting
+on the pulse stage's race between set_n and the timer (next note). The oscillation, supply and
+start-up benches now also print pulse_errors, the number of output and switch pulses beyond or short
+of one in each charge of the timing capacitor, counted at a quarter of the supply.
+
+Discharge latch fired twice
+---------------------------
+
+In the first pulse stage, dis = NAND(set_n, done_n) drove the discharge switch, done_n =
+NAND(dis, timed_n) held it, and the timer was reset by done_n alone. The switch therefore followed
+set_n before the latch had committed, and the timer re-armed as soon as the pulse ended, whether or
+not set_n had been released. The supply bench's 37 C case at the fast corner was run again with
+the latch nodes saved (schematic, whole circuit). On a 0.2 ns step limit every crossing gave one
+pulse: set_n was released 4.6 ns after it was asserted and the timer ended 13 ns after it, so the
+stage won its race by about 8 ns, and the periods lay within 704.2 to 704.9 ns. On the 10 ns step
+the same run stepped over the comparator's transition in every second period (fire_n never crossed
+mid-rail, done_n fell before dis rose and FOUT overshot to 2.1 V), and the periods alternated
+between 694 and 705 ns. A stage whose single pulse rests on a race, with the set input wired
+straight to the switch, is what turned those coarse steps into second and partial pulses.
+
+The comparator now sets done_n through an AOI gate, done_n = NOT(timed_n (fire + pulse)), in which
+the small inverter output pulse holds done_n low, so the stage commits to a whole pulse at the set
+edge. The switch driver takes done_n, dis = NOT(done_n (set_n + timed_n)). pulse carries a far
+lighter load than dis and passes its threshold before dis turns the switch on, so a set that does
+not commit the latch does not move the ramp. The driver keeps dis high after the timer while set_n
+is still low, so the ramp is held at zero until the comparator has recovered, and the timer is
+reset only through dis_n, which cannot rise before set_n is released. The stage therefore cannot
+re-arm while set is asserted. The firing path keeps three gates (fire_n, fire, done_n, dis), the
+timer and detector keep their copies of I_core, and the switch is unchanged.
+
+Pulse count missed a ramp crossing
+----------------------------------
+
+The first pulse count took a comparator crossing as the ramp rising through VREF. At the fast
+corner and 125 C (oscillation bench, 2.5 ns step) the comparator fired once with the ramp 1.4 mV
+short of VREF, so that cycle was merged with the next and the count read two errors for a clean
+run. A cycle now starts when the ramp rises through 0.9 VREF after having fallen below 0.5 VREF,
+which still merges a partial discharge with the charge that follows it.
+
+Firing delay paired with the next period
+----------------------------------------
+
+In the same run the firing buffer, whose threshold lies below mid-rail, set the latch in one period
+before fire_n crossed mid-rail, and the delay from fire_n to dis was paired with the next period's
+dis edge, so t_f read 21.8 ns. Each fire_n edge is now paired with the nearest dis edge on either
+side, and the release delay is taken from the later of the timer's end and the comparator's
+recovery, since either can end the pulse.

@@ -186,14 +186,81 @@ def swing_margins(time, ota, tail, trip, vdd, skip=2):
 
 
 def delay(time, first, second, level_first, level_second, edge_first, edge_second, skip=2):
-    """Mean time from each edge of the first waveform to the next edge of the second."""
+    """Mean time from each edge of the first waveform to the nearest edge of the second.
+
+    The nearest edge may come first where a slow first waveform crosses its level late, and the
+    delay is then negative. Edges more than a quarter of the median spacing apart are not paired."""
     starts = crossings(time, first, level_first, edge_first)[skip:]
     ends = crossings(time, second, level_second, edge_second)
+    if len(starts) < 2 or not len(ends):
+        raise MeasureError("fewer than two edge pairs for the delay")
+    window = 0.25 * float(np.median(np.diff(starts)))
     found = []
     for start in starts:
-        later = ends[ends > start]
-        if len(later):
-            found.append(later[0] - start)
+        nearest = ends[np.argmin(np.abs(ends - start))]
+        if abs(nearest - start) < window:
+            found.append(nearest - start)
     if len(found) < 2:
         raise MeasureError("fewer than two edge pairs for the delay")
+    return float(np.mean(found))
+
+
+def ramp_cycles(time, ramp, reference, low_share=0.5, high_share=0.9):
+    """Times at which the ramp rises through high_share of the reference after having fallen below
+    low_share of it, one for each charge of the timing capacitor.
+
+    The comparator can fire a millivolt or two short of the reference, so the ramp is not required to
+    reach it. A ramp cut short by a partial discharge and charged again counts once."""
+    time, ramp = np.asarray(time, float), np.asarray(ramp, float)
+    reference = np.broadcast_to(np.asarray(reference, float), ramp.shape)
+    low, high = low_share * reference, high_share * reference
+    starts, armed = [], bool(ramp[0] < low[0])
+    for index in range(1, len(ramp)):
+        if ramp[index] < low[index]:
+            armed = True
+        elif armed and ramp[index - 1] <= high[index - 1] and ramp[index] > high[index]:
+            before = ramp[index - 1] - high[index - 1]
+            after = ramp[index] - high[index]
+            starts.append(time[index - 1] + before / (before - after) * (time[index] - time[index - 1]))
+            armed = False
+    return np.array(starts)
+
+
+PULSE_SHARE = 0.25
+
+
+def pulse_errors(time, ramp, reference, outputs, vdd, least=3):
+    """Pulses beyond or short of one on each output in every whole ramp cycle.
+
+    A pulse is a rise through a quarter of the supply, low enough that a runt which a counter might
+    still see is counted. Only whole cycles, from one crossing to the next, are judged."""
+    starts = ramp_cycles(time, ramp, reference)
+    if len(starts) < least + 1:
+        raise MeasureError(f"{len(starts)} ramp crossings, too few for {least} whole cycles")
+    errors = 0
+    for output in outputs:
+        rises = crossings(time, output, PULSE_SHARE * vdd, "rise")
+        counts = np.histogram(rises, bins=starts)[0]
+        errors += int(np.sum(np.abs(counts - 1)))
+    return errors
+
+
+def release_delay(time, pulse, causes, level, skip=2):
+    """Mean time from the last cause of each pulse's end to the end itself.
+
+    causes holds (waveform, level, edge) for each signal that can end the pulse. The latest of their
+    edges inside a pulse is the one that ended it."""
+    rises, falls = crossings(time, pulse, level, "rise")[skip:], crossings(time, pulse, level, "fall")
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            break
+        ends = [edge for waveform, cause_level, cause_edge in causes
+                for edge in crossings(time, waveform, cause_level, cause_edge) if rise < edge < later[0]]
+        if not ends:
+            raise MeasureError(f"the pulse at {rise * 1e9:.4g} ns ended with no cause")
+        found.append(later[0] - max(ends))
+    if len(found) < 2:
+        raise MeasureError("fewer than two whole pulses for the release delay")
     return float(np.mean(found))

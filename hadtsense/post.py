@@ -36,11 +36,13 @@ def core_startup(folder):
 
 
 def fixed_delay(time, table, vdd):
-    """Gate delays in the loop that do not scale with the current: comparator output to switch on, timer to switch off."""
+    """Gate delays in the loop that do not scale with the current: comparator output to switch on, and
+    the end of the timer or of the comparator's recovery, whichever comes later, to switch off."""
     half = vdd / 2
     dis = column(table, "dis")
     firing = measure.delay(time, column(table, "fire_n"), dis, half, half, "fall", "rise")
-    release = measure.delay(time, column(table, "timed_n"), dis, half, half, "fall", "fall")
+    release = measure.release_delay(time, dis, [(column(table, "timed_n"), half, "fall"),
+                                                (column(table, "set_n"), half, "rise")], half)
     return firing + release
 
 
@@ -49,8 +51,9 @@ def oscillation(folder):
     time, output = column(table, "time"), column(table, "v(fout)", "fout")
     vdd = float(np.max(column(table, "v(vdd)", "vdd")))
     above, below = measure.swing_margins(time, column(table, "ota"), column(table, "tail"), column(table, "fire_n"), vdd)
+    errors = measure.pulse_errors(time, column(table, "ramp"), column(table, "vref"), [output, column(table, "dis")], vdd)
     return {"freq_mhz": measure.frequency(time, output) / 1e6, "t_f_ns": fixed_delay(time, table, vdd) * 1e9,
-            "margin_above_v": above, "margin_below_v": below}
+            "margin_above_v": above, "margin_below_v": below, "pulse_errors": errors}
 
 
 def current(folder):
@@ -63,24 +66,35 @@ def current(folder):
 
 
 def supply(folder, volts=(1.62, 1.8, 1.98)):
-    def run_frequency(name):
-        table = read_table(folder / f"supply_{name}.txt")
-        return measure.frequency(column(table, "time"), column(table, "v(fout)", "fout"))
+    errors = 0
 
-    by_supply = {value: run_frequency(f"{value:.2f}".replace(".", "p")) for value in volts}
-    warm = run_frequency("37c")
+    def run_frequency(name, vdd):
+        nonlocal errors
+        table = read_table(folder / f"supply_{name}.txt")
+        time, output = column(table, "time"), column(table, "v(fout)", "fout")
+        errors += measure.pulse_errors(time, column(table, "v(xdut.iosc)", "xdut.iosc"), column(table, "v(vref)", "vref"),
+                                       [output, column(table, "v(xdut.xosc.dis)", "xdut.xosc.dis")], vdd)
+        return measure.frequency(time, output)
+
+    by_supply = {value: run_frequency(f"{value:.2f}".replace(".", "p"), value) for value in volts}
+    warm = run_frequency("37c", 1.8)
     slope = (warm - by_supply[1.8]) / 10.0
     if slope <= 0:
         raise measure.MeasureError("the frequency does not rise from 27 to 37 C")
     error = max(abs(frequency - by_supply[1.8]) for frequency in by_supply.values()) / slope
-    return {"error_c": error, "slope_pct_per_k": slope / by_supply[1.8] * 100}
+    return {"error_c": error, "slope_pct_per_k": slope / by_supply[1.8] * 100, "pulse_errors": errors}
 
 
 def startup(folder):
     table = read_table(folder / "startup.txt")
-    time = column(table, "time")
-    settle = measure.settle_time(time, column(table, "v(vdd)", "vdd"), column(table, "v(fout)", "fout"))
-    return {"settle_us": settle * 1e6}
+    time, supply, output = column(table, "time"), column(table, "v(vdd)", "vdd"), column(table, "v(fout)", "fout")
+    settle = measure.settle_time(time, supply, output)
+
+    # pulses are counted once the supply has settled
+    after = time >= measure.ramp_end(time, supply)
+    errors = measure.pulse_errors(time[after], column(table, "ramp")[after], column(table, "vref")[after],
+                                  [output[after], column(table, "dis")[after]], float(supply[-1]))
+    return {"settle_us": settle * 1e6, "pulse_errors": errors}
 
 
 BENCHES = {function.__name__: function for function in (core_linearity, core_loop, core_startup, oscillation, current, supply, startup)}

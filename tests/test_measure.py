@@ -246,3 +246,69 @@ def test_garbled_table_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_table(path)
+
+
+# pulses a ramp cycle
+
+def sawtooth(cycles=6, period=1e-6, step=1e-10, vref=0.6, vdd=1.8, width=12e-9):
+    """A ramp reset at each crossing of vref, with one output pulse a crossing."""
+    time = np.arange(0, period * cycles, step)
+    phase = time % period
+    ramp = vref * phase / (period - width) * 1.001
+    ramp[phase >= period - width] = 0.0
+    crossing = period - width - 0.001 * (period - width)
+    pulse = np.where((phase >= crossing + 1e-9) & (phase < crossing + 1e-9 + width * 0.8), vdd, 0.0)
+    return time, ramp, pulse, vdd
+
+
+def test_clean_pulses_have_no_errors():
+    time, ramp, pulse, vdd = sawtooth()
+    assert measure.pulse_errors(time, ramp, 0.6, [pulse, pulse.copy()], vdd) == 0
+
+
+def test_runt_after_a_full_pulse_counts_once():
+    time, ramp, pulse, vdd = sawtooth()
+    runt = (time > 3e-6 - 8e-9 + 16e-9) & (time < 3e-6 - 8e-9 + 18e-9)
+    pulse[runt] = 0.97
+    assert measure.pulse_errors(time, ramp, 0.6, [pulse], vdd) == 1
+    # a dip that a counter cannot see stays uncounted
+    pulse[runt] = 0.3
+    assert measure.pulse_errors(time, ramp, 0.6, [pulse], vdd) == 0
+
+
+def test_partial_discharge_with_two_pulses_counts_once():
+    time, ramp, pulse, vdd = sawtooth()
+    # in the third cycle a partial pulse pulls the ramp back to 0.55 V, and the full pulse follows
+    # 16 ns later, when the ramp has charged to the reference again
+    index = np.nonzero((time > 2.5e-6) & (ramp > 0.6))[0][0]
+    ramp[index:index + 160] = np.linspace(0.55, 0.6, 160)
+    pulse[index:index + 300] = 0.0
+    pulse[index:index + 20] = 1.2
+    pulse[index + 170:index + 250] = vdd
+    assert measure.pulse_errors(time, ramp, 0.6, [pulse], vdd) == 1
+
+
+def test_missing_and_doubled_pulses_add():
+    time, ramp, pulse, vdd = sawtooth()
+    second = pulse.copy()
+    second[(time > 2e-6) & (time < 3e-6)] = 0.0
+    third = pulse.copy()
+    third[(time > 4.05e-6) & (time < 4.052e-6)] = vdd
+    assert measure.pulse_errors(time, ramp, 0.6, [pulse, second], vdd) == 1
+    assert measure.pulse_errors(time, ramp, 0.6, [second, third], vdd) == 2
+
+
+def test_pulses_without_ramp_cycles_fail():
+    time, ramp, pulse, vdd = sawtooth()
+    with pytest.raises(MeasureError):
+        measure.pulse_errors(time, np.zeros_like(ramp), 0.6, [pulse], vdd)
+
+
+def test_delay_pairs_the_nearest_edge_on_either_side():
+    time = np.arange(0, 10e-6, 1e-10)
+    first = np.where((time % 1e-6) < 0.5e-6, 1.8, 0.0)
+    # the second waveform leads by 2 ns in one period and lags by 3 ns in the others
+    lag = np.where((time > 4.2e-6) & (time < 5.2e-6), -2e-9, 3e-9)
+    second = np.where(((time - lag) % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    expected = (6 * 3e-9 - 2e-9) / 7
+    assert measure.delay(time, first, second, 0.9, 0.9, "fall", "rise") == pytest.approx(expected, abs=2e-10)

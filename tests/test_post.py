@@ -18,14 +18,63 @@ def test_core_linearity_of_a_straight_current(tmp_path, monkeypatch, capsys):
     assert line.startswith("nonlinearity_c = ") and float(line.split("=")[1]) < 1e-6
 
 
+def oscillator(frequency, stop, step=1e-9, vdd=1.8, width=10e-9):
+    """Ramp, output and switch gate of a relaxation oscillator, one pulse a period."""
+    time = np.arange(0, stop, step)
+    period = 1 / frequency
+    phase = time % period
+    ramp = np.where(phase < period - width, 0.61 * phase / (period - width), 0.0)
+    pulse = np.where(phase >= period - width, vdd, 0.0)
+    return time, ramp, pulse
+
+
 def test_supply_in_degrees(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 18e-6, 1e-9)
     for name, frequency in (("1p62", 0.999e6), ("1p80", 1.0e6), ("1p98", 1.002e6), ("37c", 1.077e6)):
-        write(tmp_path / f"supply_{name}.txt", ["time", "v(fout)"], [time, 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time)])
+        time, ramp, pulse = oscillator(frequency, 18e-6)
+        write(tmp_path / f"supply_{name}.txt", ["time", "v(fout)", "v(xdut.iosc)", "v(vref)", "v(xdut.xosc.dis)"],
+              [time, pulse, ramp, np.full_like(time, 0.6), pulse])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["supply"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
     assert float(figures["error_c"]) == pytest.approx(2e3 / 7.7e3, rel=2e-3)
+    assert float(figures["pulse_errors"]) == 0
+
+
+def test_supply_counts_a_runt(tmp_path, monkeypatch, capsys):
+    for name, frequency in (("1p62", 0.999e6), ("1p80", 1.0e6), ("1p98", 1.002e6), ("37c", 1.077e6)):
+        time, ramp, pulse = oscillator(frequency, 18e-6)
+        dis = pulse.copy()
+        if name == "37c":
+            dis[(time > 9.3e-6) & (time < 9.302e-6)] = 1.0
+        write(tmp_path / f"supply_{name}.txt", ["time", "v(fout)", "v(xdut.iosc)", "v(vref)", "v(xdut.xosc.dis)"],
+              [time, pulse, ramp, np.full_like(time, 0.6), dis])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["supply"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert float(figures["pulse_errors"]) == 1
+
+
+@pytest.mark.parametrize("timer_end, recovery", [(2e-9, 4e-9), (4e-9, 1.5e-9)])
+def test_oscillation_figures(tmp_path, monkeypatch, capsys, timer_end, recovery):
+    vdd = 1.8
+    time, ramp, pulse = oscillator(1.0e6, 14e-6, step=1e-10)
+    # the comparator output falls 1 ns before the switch turns on, and the later of the timer's end
+    # and the comparator's recovery comes a little before the switch turns off
+    phase = time % 1e-6
+    fire_n = np.where((phase >= 1e-6 - 11e-9) & (phase < 1e-6 - recovery), 0.0, vdd)
+    timed_n = np.where((phase >= 1e-6 - timer_end) | (phase < 5e-9), 0.0, vdd)
+    set_n = fire_n.copy()
+    ota = np.where(fire_n < vdd / 2, 0.9, 0.1)
+    write(tmp_path / "oscillation.txt", ["time", "v(fout)", "v(vdd)", "i(vsupply)", "ramp", "vref", "ota", "tail", "fire_n",
+                                         "dis", "timed_n", "set_n"],
+          [time, pulse, np.full_like(time, vdd), np.full_like(time, -25e-6), ramp, np.full_like(time, 0.6), ota,
+           np.full_like(time, 1.2), fire_n, pulse, timed_n, set_n])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["oscillation"]) == 0
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+    assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["t_f_ns"] == pytest.approx(1.0 + min(timer_end, recovery) * 1e9, abs=0.1)
+    assert figures["pulse_errors"] == 0
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
