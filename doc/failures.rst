@@ -147,3 +147,69 @@ times too steep. The measurement now refuses a reading with a period shorter tha
 because a counter on the output may see the same edge. The cause in the pulse stage or latch, or a
 time step of 10 ns that is too coarse there, is not found yet, and the supply row at the fast corner
 stands on the pending list with 0.91 C, read with that edge removed by hand.
+
+Binary gain legs left gaps under mismatch
+-----------------------------------------
+
+The gain mirror with 16 base units, binary coarse groups of 1 to 16 units and a binary fine
+sub-DAC of 127/64 units met the review's step only without mismatch. Its legs were measured one
+at a time in operating points of the mirror alone (schematic, tt, 110 C, 32 mismatch samples):
+a unit cell varies by about 4.5 %, the carry into GAIN11 by 0.21 unit and the carry into GAIN6
+by 0.42 of the least significant step, because the upper fine bits were made of eight-deep stacks.
+The largest gap between neighbouring settings reached 0.143 % of I_osc (0.47 C at 125 C) against
+0.091 % at code 0, and 0.115 % within the range of 0.65 to 1.5. A fine full scale of 1.2 to 1.5
+units, as first proposed, leaves 0.2 to 0.5 unit of overlap at the carry into GAIN11 against a
+sigma of 0.21 unit there, so it was not simulated. The fix makes every carry land short of binary: GAIN10 and GAIN11 hold 7.5 and 11 units, the
+base 19 units and the input 38, and the three upper fine bits repeat an element of about 13.5
+least significant steps instead of 16. The largest gap is then the least significant step at code 0.
+The gain mirror's design note gives the legs and the figures.
+
+Exact binary lower fine bits gave gaps of 1.07 to 1.2 steps
+-----------------------------------------------------------
+
+The first redundant mirror kept GAIN0 to GAIN3 exactly binary (stacks of 72, 36 and 18, and 9).
+With mismatch their carries stepped by up to 1.2 least significant steps, which set the largest
+gap at 0.0721 % at tt and 0.0736 % at ff (16 samples each, mirror alone, schematic). Doubling the
+stack of GAIN2 halved its mismatch, and GAIN3 became a ten-deep stack, 7.4 steps against 8, which
+leaves 0.47 step of overlap.
+
+Fine full scale of 1.33 units left the top of the range short
+-------------------------------------------------------------
+
+With the base at 19 units, GAIN11 at 11 and GAIN7 to GAIN10 at 1, 2, 4 and 7 units, code 4095 gave
+1.512 of the mid code without mismatch, and 1.497 in the worst of 16 samples at tt, ff and ss. A
+stack of two unit cells (half a unit) was added to GAIN10, which lifts the top to 1.517 at the
+least and widens the overlap at that carry. GAIN10 is never on at the mid code, so the stack's
+drift with temperature (1.8 % of half a unit from -40 to 125 C) does not reach the nominal ratio.
+
+Trim bench decks drew different mismatch samples
+------------------------------------------------
+
+The kit draws a device's mismatch when it is instantiated, in the order of the deck. A first
+faster trim bench fed a core deck and a mirror deck that instantiated the blocks in another order
+than the oscillator deck, and in a mismatch sample at tt its oscillator current came out 4.5 %
+away from the one of the previous bench, while the two agreed to 4e-5 without mismatch. Every deck
+now starts with the same gain drivers, core and mirror (an unpowered core where only the mirror is
+wanted), and the fine cells come last in the mirror, so that the mid-code mirror without them keeps
+every other draw. The mirror deck's mid-code output must repeat the core deck's to 1e-5, which a
+misaligned draw fails.
+
+Operating points of core and mirror needed gmin stepping
+--------------------------------------------------------
+
+Each operating point of core and mirror took about 1,700 Newton iterations (1.5 to 2.5 s), because
+direct iteration from the previous solution does not converge on the core: a dc sweep fell back to
+gmin stepping at every point, and with 500 iterations allowed it took 4.5 times longer. Source
+stepping converged in 660 iterations but moved the current by up to 3e-5 from point to point,
+which the VTB fit refuses, and with fewer source steps it failed and fell back to a transient
+operating point 9 % off. The trim bench now keeps gmin stepping, runs the VTB sweep on the mirror
+without its fine cells (about 0.8 s a point), takes the gain legs from one run of the mirror alone,
+and refuses any run whose operating point fell back to a transient one.
+
+Oscillator transient started two periods late
+---------------------------------------------
+
+Started from its operating point, the trim bench's oscillator gave its first edge about 3.1 us in,
+so a 7 us run had only four edges in one mismatch sample at tt. The ramp node is now set to 0 V
+for the operating point (.ic), the first edge comes after one period, and 8 us give five edges down
+to 0.65 MHz.

@@ -1,15 +1,16 @@
 """Trim ranges and steps of one corner and sample, from quasi-static runs over codes.
 
-Three runs, all at the tester's 1.8 V. The offset DAC alone, at mid code, gives every tap of its
-string at each temperature. Core and mirror, wired as in the top level with VTB from a source and
-the ramp node held at mid-ramp so that the current into it is I_osc, are swept in VTB over the
-DAC's span at each temperature, and the DAC's voltages are looked up on that sweep. VTB drives
-only a MOS gate, so the source stands in for the DAC without loading it. One transient of core,
-mirror and oscillator at mid codes and the lower trim point gives the charge per period
-Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
-The offset code follows from the ratio at the two trim temperatures and the gain code from the
-reading at the upper one, with the arithmetic of the tester. Gain legs are measured one at a time
-and added, and the sum is checked against whole codes.
+Four runs, all at the tester's 1.8 V. The offset DAC alone, at mid code, gives every tap of its
+string at each temperature. Core and mirror at mid codes, wired as in the top level with VTB from a
+source and the ramp node held at mid-ramp so that the current into it is I_osc, are swept in VTB
+over the span of those taps at each temperature, and the DAC's voltages are looked up on that sweep.
+VTB drives only a MOS gate, so the source stands in for the DAC without loading it. The mirror
+alone, fed with the core's current at the upper trim point, gives each gain leg as the current of
+its own switch in one run with every leg on. One transient of core, mirror and oscillator at mid
+codes and the lower trim point gives the charge per period Q = (1/f - t_fn) I_osc, which turns any
+current into a frequency as f = 1 / (Q / I_osc + t_fn). The offset code follows from the ratio at
+the two trim temperatures and the gain code from the reading at the upper one, with the arithmetic
+of the tester.
 """
 
 import os
@@ -25,17 +26,30 @@ from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_
                         TRIM_LOW_C, TRIM_VDD)
 
 OFFSET_BITS, GAIN_BITS = 8, 12
-TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, 125.0)
+HOT_C = 125.0
+TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
-SWEEP = np.linspace(0.38, 0.52, 9)
+# VTB points a temperature, at the extrema of a Chebyshev polynomial over the taps' span and a
+# little beyond; seven points and a quintic missed by 2.7 and 6.9 ppm at ff with either passives
+SWEEP_POINTS = 9
+SWEEP_MARGIN = 0.02
 FIT_DEGREE = 6
-# a sextic follows the tt sweeps to 0.4 ppm; 2 ppm is 0.0005 C at 125 C
+# 2 ppm is 0.0005 C at 125 C
 FIT_TOLERANCE = 2e-6
-TRAN = (10e-9, 10e-6)
-SUPERPOSITION_TOLERANCE = 2e-3
+# the charge per period only has to hold a gain code to a few codes, so five periods are enough;
+# the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
+TRAN = (10e-9, 8e-6)
+FREQUENCY_SKIP = 1
+SUPERPOSITION_TOLERANCE = 2e-4
+# the whole mirror's mid-code output against the core deck's, which has no fine cells
+DECK_TOLERANCE = 1e-5
 POINT = re.compile(r"^point gain (\S+) (\d+):(\d+)\s*$")
-VTB_POINT = re.compile(r"^point vtb (\S+) (\S+)\s*$")
+VTB_POINT = re.compile(r"^point (vtb|core) (\S+) (\S+)\s*$")
+LEG_POINT = re.compile(r"^point leg (\S+) (\d+) (\d+)\s*$")
 VALUE = re.compile(r"^hold\s*=\s*(\S+)\s*$")
+FINE_CELL = re.compile(r"^XMF\d+_\w+\s", re.I)
+# a failed operating point falls back to a transient one, which can settle anywhere
+FAILED_OP = re.compile(r"(?mi)^\s*error|simulation interrupted|timestep too small|transient op started")
 
 
 class BenchError(RuntimeError):
@@ -64,56 +78,133 @@ def offset_deck(header, netlist):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def dc_deck(header, netlist, vtb_high):
-    """Core and mirror as the top level wires them, with VTB from a source and the ramp node held.
+def mirror_subcircuit(netlist_text):
+    found = re.search(r"(?ms)^\.subckt hadt_mirror\s.*?$(.*?)^\.ends", netlist_text)
+    if not found:
+        raise BenchError("no hadt_mirror in the netlist")
+    return found[1].strip("\n").splitlines()
 
-    The oscillator is left out: it only loads the mirror's bias gates, and its comparator, poised at
-    its threshold, slows every operating point. VTB is swept over the DAC's span at each temperature,
-    then the gain probes are read at the upper trim point with VTB at the DAC's mid-code voltage."""
-    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
-    lines = ["core and mirror over vtb and gain", f".include {header}", f".include {netlist}",
-             f"vsupply vdd 0 {TRIM_VDD}", "vtbsource vtb 0 0.45", f"vhold iosc 0 {RAMP_HOLD}"]
+
+def mid_code_mirror(netlist_text):
+    """The mirror without the cells of its fine bits, which are all off at mid code, as hadt_mirror_mid.
+
+    The fine cells come last in the mirror, so the cells left draw the same mismatch as in the whole
+    mirror, and they are all that the core and the ramp node see of it at mid code. Their switches
+    stay, so the off legs still leak into the ramp node."""
+    body = mirror_subcircuit(netlist_text)
+    kept = [line for line in body if not FINE_CELL.match(line)]
+    if len(kept) == len(body):
+        raise BenchError("no fine cells found in hadt_mirror")
+    header = re.search(r"(?m)^\.subckt hadt_mirror\s(.*)$", netlist_text)[1]
+    return "\n".join([f".subckt hadt_mirror_mid {header}", *kept, ".ends hadt_mirror_mid", ""])
+
+
+def leg_switches(netlist_text):
+    """Instance of the switch that steers each gain bit's leg into IOSC, by bit."""
+    switches = {}
+    for line in mirror_subcircuit(netlist_text):
+        words = line.split()
+        if len(words) > 3 and words[0].upper().startswith("X") and words[1].upper() == "IOSC":
+            found = re.fullmatch(r"GAIN(\d+)", words[2], re.I)
+            if found:
+                switches[int(found[1])] = words[0].lower()
+    missing = [bit for bit in range(GAIN_BITS) if bit not in switches]
+    if missing:
+        raise BenchError(f"no output switch for gain bits {missing}")
+    return switches
+
+
+def sweep_voltages(voltages):
+    """VTB points of each temperature over the span of its taps."""
+    points = {}
+    for temperature, taps in voltages.items():
+        centre, half = (taps.max() + taps.min()) / 2, (taps.max() - taps.min()) / 2 * (1 + SWEEP_MARGIN)
+        nodes = np.cos(np.pi * np.arange(SWEEP_POINTS) / (SWEEP_POINTS - 1))[::-1]
+        points[temperature] = centre + half * nodes
+    return points
+
+
+def gain_drivers():
+    # every deck starts with the same devices in the same order, because the kit draws mismatch
+    # instance by instance: core and mirror then carry the same sample in each deck
+    lines = []
     for bit in range(GAIN_BITS):
         lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
-    lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
-]
+    return lines
+
+
+def core_deck(header, netlist, mirror, sweeps):
+    """Core and mirror at mid codes with VTB from a source and the ramp node held, one operating point a voltage.
+
+    The mirror is the mid-code one, and the oscillator is left out: it only loads the mirror's bias
+    gates, and its comparator, poised at its threshold, slows every operating point."""
+    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    lines = ["core and mirror over vtb", f".include {header}", f".include {netlist}", mirror,
+             f"vsupply vdd 0 {TRIM_VDD}", "vtbsource vtb 0 0.45", f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
+             "xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
+             f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
     control = []
-    # one operating point a voltage, each from the last solution: a dc sweep took twice as long here
+    # each operating point starts afresh: a dc sweep from the last solution took longer here
     for temperature in TEMPERATURES:
         control.append(f"option temp={temperature:g}")
-        for vtb in SWEEP:
-            control += [f"alter vtbsource dc={vtb:.6f}", "op", "let hold = i(vhold)",
-                        f"echo point vtb {temperature:g} {vtb:.6f}", "print hold"]
-    control += [f"option temp={TRIM_HIGH_C:g}", f"alter vtbsource dc={vtb_high:.7f}"]
-    singles, wholes = gain_probes()
-    for gain in [*singles, *wholes]:
-        control += [f"alter vgain{bit} dc={0 if gain >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS)]
-        # echo rounds to six digits, so the value is printed, which gives numdgt digits
-        control += ["op", "let hold = i(vhold)", f"echo point gain {TRIM_HIGH_C:g} {OFFSET_MID}:{gain}", "print hold"]
+        for vtb in sweeps[temperature]:
+            control += [f"alter vtbsource dc={vtb:.7f}", "op", f"echo point vtb {temperature:g} {vtb:.7f}",
+                        "let hold = i(vhold)", "print hold", f"echo point core {temperature:g} {vtb:.7f}",
+                        "let hold = i(vsense)", "print hold"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
-def oscillation_deck(header, netlist, vtb_low):
+def mirror_deck(header, netlist, switches, cores):
+    """The whole mirror with the ramp node held, fed with the core's current at the mid offset code.
+
+    Printed at the upper trim point: the output and the current of every leg's switch with all legs
+    on, and the output at a few whole codes; hot: the switch currents with all legs off, which is
+    their leakage into the ramp node. An unpowered core ahead of the mirror keeps the mirror's
+    mismatch that of the other decks."""
+    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    lines = ["mirror over gain codes", f".include {header}", f".include {netlist}",
+             f"vsupply vdd 0 {TRIM_VDD}", "isource iin 0 1u", f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
+             "xcore 0 0 0 0 hadt_core", f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror"]
+    control = []
+
+    def point(temperature, gain, legs=False):
+        control.extend(f"alter vgain{bit} dc={0 if gain >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS))
+        # echo rounds to six digits, so each value is printed, which gives numdgt digits
+        control.extend(["op", "let hold = i(vhold)", f"echo point gain {temperature:g} {OFFSET_MID}:{gain}", "print hold"])
+        for bit in range(GAIN_BITS) if legs else ():
+            control.extend([f"let hold = @m.xmirror.{switches[bit]}.msky130_fd_pr__nfet_01v8[id]",
+                            f"echo point leg {temperature:g} {gain} {bit}", "print hold"])
+
+    every, checks = gain_probes()
+    control += [f"option temp={TRIM_HIGH_C:g}", f"alter isource dc={cores[TRIM_HIGH_C]:.10e}"]
+    for code in [GAIN_MID, *checks]:
+        point(TRIM_HIGH_C, code)
+    point(TRIM_HIGH_C, every, legs=True)
+    control += [f"option temp={HOT_C:g}", f"alter isource dc={cores[HOT_C]:.10e}"]
+    point(HOT_C, 0, legs=True)
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+
+def oscillation_deck(header, netlist, vtb_low, step=TRAN[0]):
     """Core, mirror and oscillator at mid gain and the lower trim point, VTB from a source at the DAC's
     mid-code voltage: the one transient of the sample, which gives its charge per period."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
     lines = ["oscillator at mid codes", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
-             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", f"vtbsource vtb 0 {vtb_low:.7f}"]
-    for bit in range(GAIN_BITS):
-        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
+             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", f"vtbsource vtb 0 {vtb_low:.7f}", *gain_drivers()]
     lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
               "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
               # estimated wire loads, as the benches of the whole circuit place them
               "cwire_iout iout 0 10f", "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
-              f".temp {TRIM_LOW_C:g}"]
-    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"tran {TRAN[0]:g} {TRAN[1]:g}",
+              # an operating point poised at the comparator's threshold delayed the first edge by two periods
+              ".ic v(iosc)=0", f".temp {TRIM_LOW_C:g}"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"tran {step:g} {TRAN[1]:g}",
                "wrdata trim_oscillation.txt v(fout)"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
 def gain_probes():
-    """Base code 0, each bit alone, and whole codes to check that legs add."""
-    return [0, *(1 << index for index in range(GAIN_BITS))], [GAIN_MID, GAIN_CODES - 1, 0b101010101010, 0b010101010101]
+    """The code with every leg on, whose switch currents give the legs, and whole codes to check that legs add."""
+    return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
 def offset_voltages(text):
@@ -150,10 +241,10 @@ def offset_voltages(text):
 
 
 def sweep_currents(table, voltages):
-    """I_osc at the DAC's voltages, from a polynomial through the VTB sweep.
+    """Core current at the DAC's voltages, from a polynomial through the VTB sweep.
 
-    The current is smooth in VTB, so a sextic through nine points holds it to well under a part per million;
-    a fit that misses any point by more than FIT_TOLERANCE of its current fails."""
+    The current is smooth in VTB; a fit that misses any point by more than FIT_TOLERANCE of its
+    current fails."""
     source = measure.column(table, "v-sweep", "vtbsource")
     current = measure.column(table, "i(vhold)")
     if len(source) < FIT_DEGREE + 3:
@@ -173,8 +264,9 @@ def sweep_currents(table, voltages):
 def read_points(text):
     """Operating points, each a 'point' line and then 'hold = VALUE'.
 
-    A gain probe is 'point gain TEMPERATURE OFFSET:GAIN' and a point of the VTB sweep is
-    'point vtb TEMPERATURE VOLTS'."""
+    A gain probe is 'point gain TEMPERATURE OFFSET:GAIN', the current of one leg's switch is
+    'point leg TEMPERATURE GAIN BIT', and a point of the VTB sweep is 'point vtb TEMPERATURE VOLTS'
+    for the oscillator's current and 'point core TEMPERATURE VOLTS' for the core's."""
     points, key = {}, None
     for line in text.splitlines():
         line = line.strip()
@@ -188,12 +280,14 @@ def read_points(text):
                 raise BenchError(f"unparsed value after point {key}: {line!r}") from None
             key = None
         elif line.startswith("point"):
-            found, sweep = POINT.match(line), VTB_POINT.match(line)
+            found, sweep, leg = POINT.match(line), VTB_POINT.match(line), LEG_POINT.match(line)
             try:
                 if found:
                     key = ("gain", float(found[1]), int(found[2]), int(found[3]))
                 elif sweep:
-                    key = ("vtb", float(sweep[1]), float(sweep[2]))
+                    key = (sweep[1], float(sweep[2]), float(sweep[3]))
+                elif leg:
+                    key = ("leg", float(leg[1]), int(leg[2]), int(leg[3]))
                 else:
                     raise ValueError
             except ValueError:
@@ -203,29 +297,61 @@ def read_points(text):
     return points
 
 
-def sweep_table(points, temperature):
+def sweep_table(points, temperature, kind="vtb"):
     """The VTB sweep of one temperature from the operating points, in the form of a wrdata table."""
-    found = sorted((key[2], value) for key, value in points.items() if key[0] == "vtb" and key[1] == temperature)
+    found = sorted((key[2], value) for key, value in points.items() if key[0] == kind and key[1] == temperature)
     if not found:
         raise BenchError(f"no point of the VTB sweep at {temperature:g} C")
     source, current = (np.array(values) for values in zip(*found))
     return {"v-sweep": source, "i(vhold)": current}
 
 
-def figures(by_code, points, frequency):
-    def current(tag, temperature, offset, gain):
-        key = (tag, temperature, offset, gain)
-        if key not in points:
-            raise BenchError(f"no operating point for {key}")
-        if not points[key] > 0:
-            raise BenchError(f"the current at {key} is {points[key]:g}, so the core did not start")
-        return points[key]
+def point_value(points, key, positive=True):
+    if key not in points:
+        raise BenchError(f"no operating point for {key}")
+    if positive and not points[key] > 0:
+        raise BenchError(f"the current at {key} is {points[key]:g}, so the circuit did not start")
+    return points[key]
 
+
+def gain_figures(points, mid_code=None):
+    """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
+
+    mid_code is the core deck's output at mid codes and the upper trim point, which the mirror deck
+    must repeat."""
+    every, checks = gain_probes()
+    legs = np.array([point_value(points, ("leg", TRIM_HIGH_C, every, bit)) for bit in range(GAIN_BITS)])
+    base = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, every)) - legs.sum()
+    if not base > 0:
+        raise BenchError(f"the legs carry more than the whole output ({base:g} A left for the base)")
+    codes = np.arange(GAIN_CODES)
+    bits = (codes[:, None] >> np.arange(GAIN_BITS)) & 1
+    added = base + bits @ legs
+    for code in [GAIN_MID, *checks]:
+        measured = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, code))
+        if abs(added[code] / measured - 1) > SUPERPOSITION_TOLERANCE:
+            raise BenchError(f"gain legs do not add at code {code}: {added[code]:.6g} against {measured:.6g}")
+    relative = added / added[GAIN_MID]
+    if mid_code is not None:
+        measured = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, GAIN_MID))
+        if abs(measured / mid_code - 1) > DECK_TOLERANCE:
+            raise BenchError(f"the mirror alone gives {measured:.7g} A at mid codes against {mid_code:.7g} A with the core")
+
+    # off legs at code 0 and the hot end, as leakage of their switches into the ramp node
+    hot = point_value(points, ("gain", HOT_C, OFFSET_MID, 0))
+    leak = sum(abs(point_value(points, ("leg", HOT_C, 0, bit), positive=False)) for bit in range(GAIN_BITS))
+    values = {"gain_gap_pct": 100 * trim.largest_gap(relative), "gain_low": float(relative.min()),
+              "gain_high": float(relative.max()), "gain_leak_pct": 100 * leak / hot}
+    return relative, values
+
+
+def figures(by_code, points, frequency):
     for temperature in TEMPERATURES:
         if temperature not in by_code or len(by_code[temperature]) != OFFSET_CODES:
             raise BenchError(f"no current for every offset code at {temperature:g} C")
         if not np.all(by_code[temperature] > 0):
             raise BenchError(f"a current that is not positive at {temperature:g} C, so the core did not start")
+    relative, values = gain_figures(points, by_code[TRIM_HIGH_C][OFFSET_MID])
 
     # charge per period, from the transient at mid codes
     charge = (1 / frequency - T_FN) * by_code[TRIM_LOW_C][OFFSET_MID]
@@ -243,19 +369,6 @@ def figures(by_code, points, frequency):
     offset_margin = min(offset, OFFSET_CODES - 1 - offset)
     chosen = int(round(min(max(offset, 0), OFFSET_CODES - 1)))
 
-    # gain legs, added, and checked on whole codes
-    singles, wholes = gain_probes()
-    base = current("gain", TRIM_HIGH_C, OFFSET_MID, 0)
-    legs = np.array([current("gain", TRIM_HIGH_C, OFFSET_MID, code) - base for code in singles[1:]])
-    codes = np.arange(GAIN_CODES)
-    bits = (codes[:, None] >> np.arange(GAIN_BITS)) & 1
-    added = base + bits @ legs
-    for code in wholes:
-        measured = current("gain", TRIM_HIGH_C, OFFSET_MID, code)
-        if abs(added[code] / measured - 1) > SUPERPOSITION_TOLERANCE:
-            raise BenchError(f"gain legs do not add at code {code}: {added[code]:.6g} against {measured:.6g}")
-    relative = added / added[GAIN_MID]
-
     # gain needed at the upper trim point with the chosen offset code
     high = to_frequency(by_code[TRIM_HIGH_C][chosen])
     wanted = trim.needed_gain(1.0, high)
@@ -267,16 +380,15 @@ def figures(by_code, points, frequency):
     for temperature in TEMPERATURES:
         readings = trim.reading(to_frequency(scale * by_code[temperature]))
         offset_step = max(offset_step, float(np.max(np.abs(np.diff(readings)))))
-    hot = to_frequency(scale * by_code[125.0][chosen])
-    gap = trim.largest_gap(relative)
-    gain_step = (27.0 - T_0N) / F_27 * hot * gap * (1 - T_FN * hot)
+    hot = to_frequency(scale * by_code[HOT_C][chosen])
+    gain_step = (27.0 - T_0N) / F_27 * hot * values["gain_gap_pct"] / 100 * (1 - T_FN * hot)
 
     return {
         "offset_margin_lsb": offset_margin, "gain_margin_lsb": gain_margin,
         "offset_step_c": offset_step, "gain_step_c": gain_step,
         "offset_code": offset, "gain_code": gain, "gain_ratio_needed": wanted,
         "freq_30c_mhz": frequency / 1e6,
-        "t0_mid_codes_c": intercept,
+        "t0_mid_codes_c": intercept, **values,
     }
 
 
@@ -290,25 +402,51 @@ def run(folder, name, text):
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*error|simulation interrupted|timestep too small", done.stdout):
+    if done.returncode != 0 or FAILED_OP.search(done.stdout + done.stderr):
         raise BenchError(f"ngspice failed; see {folder / name}.log")
     return done.stdout
+
+
+def time_step(text):
+    """The transient's step limit from a SPICE number such as 2.5n, for a convergence run."""
+    found = re.fullmatch(r"\s*([0-9.]+(?:e-?\d+)?)\s*([munp]?)s?\s*", text, re.I)
+    if not found:
+        raise BenchError(f"unreadable time step {text!r}")
+    value = float(found[1]) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[found[2].lower()]
+    if not 0 < value <= TRAN[0]:
+        raise BenchError(f"a time step of {value:g} s is not finer than the bench's own {TRAN[0]:g} s")
+    return value
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    early = {}
     try:
+        step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else TRAN[0]
+        cells = Path(netlist).read_text()
         voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist)))
-        text = run(folder, "dc", dc_deck(header, netlist, voltages[TRIM_HIGH_C][OFFSET_MID]))
-        points = read_points(text)
+        points = read_points(run(folder, "core", core_deck(header, netlist, mid_code_mirror(cells), sweep_voltages(voltages))))
         by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
                    for temperature in TEMPERATURES}
-        run(folder, "oscillation", oscillation_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID]))
+        cores = {temperature: float(sweep_currents(sweep_table(points, temperature, "core"),
+                                                   voltages[temperature][OFFSET_MID:OFFSET_MID + 1])[0])
+                 for temperature in (TRIM_HIGH_C, HOT_C)}
+        points.update(read_points(run(folder, "mirror", mirror_deck(header, netlist, leg_switches(cells), cores))))
+        early = gain_figures(points, by_code[TRIM_HIGH_C][OFFSET_MID])[1]
+        run(folder, "oscillation", oscillation_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID], step))
         table = measure.read_table(folder / "trim_oscillation.txt")
-        frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"))
+        frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"),
+                                      skip=FREQUENCY_SKIP)
+        early["freq_30c_mhz"] = frequency / 1e6
         values = figures(by_code, points, frequency)
-    except (BenchError, measure.MeasureError, trim.TrimError) as error:
+    except trim.TrimError as error:
+        # a part that the tester rejects still shows what its gain legs can do
+        for name, value in early.items():
+            print(f"{name} = {value:.6g}")
+        print(f"error: trim: {error}")
+        return 1
+    except (BenchError, measure.MeasureError) as error:
         print(f"error: trim: {error}")
         return 1
     for name, value in values.items():

@@ -17,21 +17,31 @@ def part(nominal_code=100.0, gain_scale=1.0, unit=1e-7):
     def current(temperature, code):
         return CHARGE / (1 / frequency(temperature, code) - T_FN) / gain_scale
 
-    base = 30 * unit
-    legs = [unit * 2**index * 16 / 2048 for index in range(12)]
-
-    def gain_current(gain):
-        weight = base + sum(leg for index, leg in enumerate(legs) if gain >> index & 1)
-        middle = base + sum(leg for index, leg in enumerate(legs) if GAIN_MID >> index & 1)
-        return weight / middle
-
     by_code = {temperature: np.array([current(temperature, code) for code in range(256)])
                for temperature in trim_bench.TEMPERATURES}
-    points = {}
-    singles, wholes = trim_bench.gain_probes()
-    for gain in [*singles, *wholes]:
-        points[("gain", 110.0, OFFSET_MID, gain)] = current(110.0, OFFSET_MID) * gain_current(gain)
+    points = gain_points(current(110.0, OFFSET_MID), unit=unit)
     return by_code, points, 1 / (CHARGE / current(30.0, OFFSET_MID) + T_FN)
+
+
+def binary_legs(unit=1e-7):
+    return [unit * 2**index * 16 / 2048 for index in range(12)]
+
+
+def gain_points(middle, legs=None, base=None, unit=1e-7, leak=1e-11, hot=2e-6):
+    """Operating points of the mirror bench for a mirror of the given legs, scaled to carry middle at mid code."""
+    legs = np.array(binary_legs(unit) if legs is None else legs, float)
+    base = 30 * unit if base is None else base
+    scale = middle / (base + sum(leg for index, leg in enumerate(legs) if GAIN_MID >> index & 1))
+    legs, base = legs * scale, base * scale
+    every, checks = trim_bench.gain_probes()
+    points = {}
+    for gain in [every, GAIN_MID, *checks]:
+        points[("gain", 110.0, OFFSET_MID, gain)] = base + sum(leg for index, leg in enumerate(legs) if gain >> index & 1)
+    for bit, leg in enumerate(legs):
+        points[("leg", 110.0, every, bit)] = leg
+        points[("leg", 125.0, 0, bit)] = leak
+    points[("gain", 125.0, OFFSET_MID, 0)] = hot
+    return points
 
 
 def test_nominal_part_needs_its_own_codes():
@@ -66,12 +76,15 @@ def test_read_points_and_refuse_garbled_lines():
             trim_bench.read_points(garbled)
 
 
+SWEEP = np.linspace(0.38, 0.52, 7)
+
+
 def test_read_sweep_points_into_a_table():
-    text = "\n".join(f"point vtb -40 {vtb:.6f}\nhold = {1e-6 + vtb * 1e-6:.9e}" for vtb in trim_bench.SWEEP[::-1])
+    text = "\n".join(f"point vtb -40 {vtb:.6f}\nhold = {1e-6 + vtb * 1e-6:.9e}" for vtb in SWEEP[::-1])
     text += "\npoint vtb 30 0.450000\nhold = 5e-06\n"
     table = trim_bench.sweep_table(trim_bench.read_points(text), -40.0)
     assert np.all(np.diff(table["v-sweep"]) > 0)
-    assert table["i(vhold)"] == pytest.approx(1e-6 + trim_bench.SWEEP * 1e-6)
+    assert table["i(vhold)"] == pytest.approx(1e-6 + SWEEP * 1e-6)
     with pytest.raises(BenchError):
         trim_bench.sweep_table(trim_bench.read_points(text), 125.0)
     with pytest.raises(BenchError):
@@ -79,10 +92,11 @@ def test_read_sweep_points_into_a_table():
 
 
 def test_missing_point_fails():
-    by_code, points, frequency = part()
-    del points[("gain", 110.0, OFFSET_MID, 16)]
-    with pytest.raises(BenchError):
-        trim_bench.figures(by_code, points, frequency)
+    for key in [("leg", 110.0, 4095, 5), ("gain", 110.0, OFFSET_MID, 4095), ("gain", 125.0, OFFSET_MID, 0)]:
+        by_code, points, frequency = part()
+        del points[key]
+        with pytest.raises(BenchError):
+            trim_bench.figures(by_code, points, frequency)
 
 
 def test_dead_core_fails():
@@ -107,8 +121,12 @@ def test_short_offset_table_fails():
 
 
 def test_decks_read_the_header_and_netlist():
+    sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
+    cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
+    switches = {bit: f"xmout_{bit}" for bit in range(12)}
     for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice"),
-                 trim_bench.dc_deck("/run/header.spice", "/run/cells.spice", 0.45),
+                 trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps),
+                 trim_bench.mirror_deck("/run/header.spice", "/run/cells.spice", switches, cores),
                  trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
         assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
 
@@ -136,7 +154,7 @@ def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
 
 
 def sweep(current):
-    source = trim_bench.SWEEP
+    source = trim_bench.sweep_voltages({30.0: np.array([0.3854, 0.5127])})[30.0]
     return {"v-sweep": source, "i(vhold)": current(source)}
 
 
@@ -162,7 +180,7 @@ def test_sweep_that_the_fit_cannot_follow_fails():
 
 def test_short_or_dead_sweep_fails():
     table = sweep(lambda vtb: 1e-6 + 2e-5 * vtb)
-    short = {name: values[:5] for name, values in table.items()}
+    short = {name: values[1:] for name, values in table.items()}
     with pytest.raises(BenchError):
         trim_bench.sweep_currents(short, np.array([0.45]))
     dead = dict(table, **{"i(vhold)": table["i(vhold)"] - 1.0e-5})
@@ -176,3 +194,130 @@ def test_untrimmed_intercept_of_a_nominal_part():
     assert values["t0_mid_codes_c"] == pytest.approx(T_0N, abs=0.05)
     by_code, points, frequency = part(nominal_code=OFFSET_MID - 10)
     assert trim_bench.figures(by_code, points, frequency)["t0_mid_codes_c"] == pytest.approx(T_0N + 2.0, abs=0.05)
+
+
+PFET = "sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1"
+NFET = "sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1"
+GAINS = " ".join(f"GAIN{bit}" for bit in range(12))
+MIRROR = "\n".join([
+    "* hadt_mirror", f".subckt hadt_mirror VDD VSS IIN {GAINS} IOSC VPB VPC",
+    f"XMIN0 in_mid0 VPB VDD VDD {PFET}", f"XMINC0 IIN VPC in_mid0 VDD {PFET}",
+    "XRLINK IIN VPB sky130_fd_pr__res_generic_po w=0.33 l=0.33",
+    f"XMBCOPY0 bias_n VPB VDD VDD {PFET}", f"XMBN bias_n bias_n VSS VSS {NFET}",
+    f"XMBSINK VPC bias_n VSS VSS {NFET}", f"XMBDIODE VPC VPC VDD VDD {PFET}",
+    f"XMBASE0 base_mid0 VPB VDD VDD {PFET}", f"XMBASEC0 IOSC VPC base_mid0 VDD {PFET}",
+    f"XMF0_0_0 fine0_c0_s1 VPB VDD VDD {PFET}", f"XMF0_0_1 fine0_c0_s2 VPB fine0_c0_s1 VDD {PFET}",
+    f"XMF0_0C leg0 VPC fine0_c0_s2 VDD {PFET}",
+    *(f"XMOUT_{bit} IOSC GAIN{bit} leg{bit} VSS {NFET}" for bit in range(12)),
+    *(f"XMDUMP_{bit} VSS GAINB{bit} leg{bit} VSS {NFET}" for bit in range(12)),
+    ".ends hadt_mirror", ".subckt hadt_osc VDD VSS IOSC", f"XMOUT_9 IOSC GAIN3 x VSS {NFET}", ".ends hadt_osc", ""])
+
+
+def test_mid_code_mirror_drops_the_fine_cells_only():
+    mirror = trim_bench.mid_code_mirror(MIRROR)
+    names = [line.split()[0] for line in mirror.splitlines() if line.startswith("X")]
+    whole = [line.split()[0] for line in trim_bench.mirror_subcircuit(MIRROR) if line.startswith("X")]
+    assert names == [name for name in whole if not name.startswith("XMF")]
+    assert "XMOUT_0" in names and "XMIN0" in names and len(whole) - len(names) == 3
+    assert mirror.startswith(f".subckt hadt_mirror_mid VDD VSS IIN {GAINS} IOSC VPB VPC\n")
+
+
+def test_mid_code_mirror_refuses_a_mirror_without_fine_cells():
+    with pytest.raises(BenchError):
+        trim_bench.mid_code_mirror(MIRROR.replace("XMF0_", "XMG0_"))
+    with pytest.raises(BenchError):
+        trim_bench.mid_code_mirror("* no mirror\n")
+
+
+def test_leg_switches_by_bit():
+    switches = trim_bench.leg_switches(MIRROR)
+    assert switches[0] == "xmout_0" and switches[11] == "xmout_11" and len(switches) == 12
+    with pytest.raises(BenchError):
+        trim_bench.leg_switches(MIRROR.replace("XMOUT_7 IOSC GAIN7", "XMOUT_7 IOSC GAINB7"))
+
+
+def test_sweep_covers_the_taps_of_each_temperature():
+    taps = {30.0: np.linspace(0.40, 0.50, 256), 125.0: np.linspace(0.46, 0.60, 256)}
+    sweeps = trim_bench.sweep_voltages(taps)
+    for temperature, values in sweeps.items():
+        assert len(values) == trim_bench.SWEEP_POINTS and np.all(np.diff(values) > 0)
+        assert values[0] < taps[temperature][0] and values[-1] > taps[temperature][-1]
+        assert values[-1] - values[0] == pytest.approx((taps[temperature][-1] - taps[temperature][0]) * 1.02)
+
+
+def test_gain_gap_of_binary_legs_is_the_step_at_code_0():
+    points = gain_points(3e-6)
+    _, values = trim_bench.gain_figures(points)
+    legs, base = binary_legs(), 30e-7
+    assert values["gain_gap_pct"] == pytest.approx(100 * legs[0] / base, rel=1e-9)
+    assert values["gain_low"] == pytest.approx(base / (base + legs[11]), rel=1e-9)
+    assert values["gain_high"] == pytest.approx((base + sum(legs)) / (base + legs[11]), rel=1e-9)
+
+
+@pytest.mark.parametrize("bit", [6, 10])
+def test_gain_gap_finds_a_short_carry(bit):
+    # bit made three LSB larger than binary leaves a gap of four LSB at its carry
+    legs = binary_legs()
+    legs[bit] += 3 * legs[0]
+    points = gain_points(3e-6, legs=legs)
+    _, values = trim_bench.gain_figures(points)
+    below = 30e-7 + sum(legs[:bit])
+    assert values["gain_gap_pct"] == pytest.approx(100 * 4 * legs[0] / below, rel=1e-6)
+
+
+def test_gain_leak_is_the_off_switch_currents_against_the_hot_output():
+    points = gain_points(3e-6, leak=2e-11, hot=4e-6)
+    _, values = trim_bench.gain_figures(points)
+    assert values["gain_leak_pct"] == pytest.approx(100 * 12 * 2e-11 / 4e-6)
+
+
+def test_legs_larger_than_the_output_fail():
+    points = gain_points(3e-6)
+    points[("leg", 110.0, 4095, 11)] = 1e-3
+    with pytest.raises(BenchError):
+        trim_bench.gain_figures(points)
+
+
+def test_mirror_alone_must_repeat_the_core_deck():
+    points = gain_points(3e-6)
+    trim_bench.gain_figures(points, 3e-6 * (1 + 2e-6))
+    for other in (3e-6 * (1 + 1e-4), 3e-6 * (1 - 1e-4)):
+        with pytest.raises(BenchError):
+            trim_bench.gain_figures(points, other)
+
+
+def test_decks_start_alike_so_mismatch_draws_agree():
+    sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
+    cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
+    switches = {bit: f"xmout_{bit}" for bit in range(12)}
+
+    def devices(text):
+        return [line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"]
+
+    core = devices(trim_bench.core_deck("h", "n", "", sweeps))
+    mirror = devices(trim_bench.mirror_deck("h", "n", switches, cores))
+    oscillation = devices(trim_bench.oscillation_deck("h", "n", 0.45))
+    assert core[:26] == mirror[:26] == oscillation[:26]
+    assert core[24:26] == ["xcore", "xmirror"]
+
+
+def test_read_leg_and_core_points():
+    text = "point leg 110 4095 3\nhold = 2.5e-08\npoint leg 125 0 11\nhold = -1.5e-11\npoint core 30 0.45\nhold = 3e-06\n"
+    assert trim_bench.read_points(text) == {("leg", 110.0, 4095, 3): 2.5e-8, ("leg", 125.0, 0, 11): -1.5e-11,
+                                            ("core", 30.0, 0.45): 3e-6}
+    with pytest.raises(BenchError):
+        trim_bench.read_points("point leg 110 4095\nhold = 1e-9\n")
+
+
+def test_failed_operating_point_is_refused():
+    assert trim_bench.FAILED_OP.search("Warning: source stepping failed\nNote: Transient op started\n")
+    assert trim_bench.FAILED_OP.search("Error: no such vector\n")
+    assert not trim_bench.FAILED_OP.search("Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\n")
+
+
+def test_time_step_reads_spice_numbers_finer_than_the_bench():
+    assert trim_bench.time_step("2.5n") == pytest.approx(2.5e-9)
+    assert trim_bench.time_step("2.5e-9") == pytest.approx(2.5e-9)
+    for text in ("20n", "fast", ""):
+        with pytest.raises(BenchError):
+            trim_bench.time_step(text)

@@ -88,6 +88,21 @@ def build():
         lines.extend(steering(f"C{step}", f"coarse{step}", bit))
         lines.append("")
 
+    lines.append("* fine bit switches")
+    for bit in range(FINE_BITS):
+        lines.extend(steering(f"F{bit}", f"fine{bit}", bit))
+    lines.append("")
+
+    lines.append("* code inverters")
+    for bit in range(len(COARSE_GROUPS) + FINE_BITS):
+        lines.append(mos(f"MINVP{bit}", f"GAINB{bit}", f"GAIN{bit}", "VDD", "VDD", PFET, 0.42, 0.15)
+                     + " $ minimum, static input")
+        lines.append(mos(f"MINVN{bit}", f"GAINB{bit}", f"GAIN{bit}", "VSS", "VSS", NFET, 0.42, 0.15)
+                     + " $ minimum, static input")
+    lines.append("")
+
+    # the fine cells come last: the trim bench drops them for its mid-code runs, and every device
+    # before them keeps the mismatch that it draws in the whole mirror
     for bit, (copies, depth) in enumerate(FINE_STACKS):
         if copies == 1:
             lines.append(f"* fine bit {bit}, {depth} units in series for 1/{depth} unit")
@@ -100,15 +115,8 @@ def build():
                 lines.append(unit_main(f"MF{bit}_{copy}_{index}", lower, node))
                 node = lower
             lines.append(unit_cascode(f"MF{bit}_{copy}C", f"fine{bit}", node))
-        lines.extend(steering(f"F{bit}", f"fine{bit}", bit))
         lines.append("")
 
-    lines.append("* code inverters")
-    for bit in range(len(COARSE_GROUPS) + FINE_BITS):
-        lines.append(mos(f"MINVP{bit}", f"GAINB{bit}", f"GAIN{bit}", "VDD", "VDD", PFET, 0.42, 0.15)
-                     + " $ minimum, static input")
-        lines.append(mos(f"MINVN{bit}", f"GAINB{bit}", f"GAIN{bit}", "VSS", "VSS", NFET, 0.42, 0.15)
-                     + " $ minimum, static input")
     lines.append(".ends hadt_mirror")
     return "\n".join(lines) + "\n"
 

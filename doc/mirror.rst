@@ -1,0 +1,140 @@
+Gain mirror
+===========
+
+hadt_mirror copies the core current into the ramp node through a low-voltage cascode PMOS mirror
+whose output is set by the gain code. Every device on the mirror gate VPB is the same unit cell,
+a pfet_01v8_lvt of w=1 l=4 with a w=1 l=1 cascode on VPC, so that the ratio does not move with
+temperature or corner. The netlist is typed out by tools/gen_mirror.py.
+
+The input diode holds 38 cells and the output 19 base cells that are always on. At the mid code
+(2048, GAIN11 alone) the output holds 30 cells, so I_osc = 30/38 I_core = 0.789 I_core. Copies of
+VPB in the oscillator and comparator carry I_core times their width over 38.
+
+Gain legs
+---------
+
+Each leg is steered into IOSC or into VSS by a pair of minimum NMOS switches, so VPB carries the
+same load at every code. The coarse groups are unit cells. The fine bits are series stacks of unit
+cells, one stack carrying about 1/depth of a unit. The weights below are the switch currents of
+each leg with every leg on, at tt, 110 C and 1.8 V without mismatch (trim bench, mirror run,
+schematic), in units of a base cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Cells
+     - Weight (units)
+   * - GAIN0
+     - one stack of 76
+     - 0.01226
+   * - GAIN1
+     - one stack of 38
+     - 0.02397
+   * - GAIN2
+     - two stacks of 38
+     - 0.04798
+   * - GAIN3
+     - one stack of 10
+     - 0.09075
+   * - GAIN4
+     - two stacks of 11
+     - 0.16495
+   * - GAIN5
+     - four stacks of 11
+     - 0.32996
+   * - GAIN6
+     - eight stacks of 11
+     - 0.65996
+   * - GAIN7
+     - 1 cell
+     - 1.0000
+   * - GAIN8
+     - 2 cells
+     - 2.0000
+   * - GAIN9
+     - 4 cells
+     - 4.0000
+   * - GAIN10
+     - 7 cells and a stack of two
+     - 7.4731
+   * - GAIN11
+     - 11 cells
+     - 11.0000
+
+The fine bits add up to 1.33 units. Code 0 gives 0.633 of the mid-code output and code 4095 gives
+1.527, so the range covers 0.65 to 1.5 of the mid code.
+
+Redundancy
+----------
+
+A unit cell has a current mismatch of about 4.5 % (one sigma, sky130 mismatch models). In a plain
+binary mirror the carry into GAIN11 (16 cells against 15 cells and the fine bits) then varies by
+0.21 unit and the carry into a fine bit made of eight-deep stacks by 0.42 of its least significant
+step, so 16 samples at tt showed gaps of up to 0.143 % of I_osc (see the design failures). Every
+carry here therefore lands short of binary, so that a mismatch at the carry leaves overlap.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry into
+     - Overlap (nominal)
+     - Mismatch at the carry (one sigma)
+   * - GAIN3
+     - 0.47 LSB
+     - 0.085 LSB
+   * - GAIN4 to GAIN6
+     - 1.8 LSB
+     - 0.17 to 0.35 LSB
+   * - GAIN7 to GAIN9
+     - 0.33 unit
+     - 0.08 to 0.09 unit
+   * - GAIN10
+     - 0.86 unit
+     - 0.16 unit
+   * - GAIN11
+     - 4.8 units
+     - 0.21 unit
+
+The largest gap between neighbouring settings is then the least significant step at code 0, about
+1/1550 of the output there. The code is not monotonic at the carries, so the tester's gain search
+must pick the code whose reading lies nearest the target rather than assume that the ratio rises
+with the code.
+
+Results
+-------
+
+All figures are from the schematic at 1.8 V and 110 C. The gap is read as the change of the reading
+at 125 C through the nominal line, 0.329 C for each 0.1 % at f(125 C) = 1.423 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Largest gap (% of I_osc)
+     - As a reading (C)
+     - Range (of mid code)
+   * - trim bench, no mismatch
+     - tt
+     - 0.0645
+     - 0.212
+     - 0.633 to 1.527
+   * - mirror alone, 16 samples, fed with 4.56 uA
+     - tt
+     - 0.0630 to 0.0669
+     - 0.208 to 0.220
+     - 0.628 to 0.644, 1.517 to 1.541
+   * - mirror alone, 16 samples, fed with 4.56 uA
+     - ff
+     - 0.0626 to 0.0665
+     - 0.206 to 0.219
+     - 0.628 to 0.644, 1.517 to 1.541
+   * - mirror alone, 16 samples, fed with 4.56 uA
+     - ss
+     - 0.0634 to 0.0674
+     - 0.209 to 0.221
+     - 0.628 to 0.644, 1.517 to 1.542
+
+The off legs leak 0.00088 % of I_osc through their switches at tt, code 0 and 125 C (trim bench,
+gain_leak_pct).

@@ -93,5 +93,5 @@ CI prints, and that the macro is not signed off.
 | benches/ | ngspice decks of the benches |
 | hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the curvature model |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | core design note, design failures, design review table, model rules, bench times |
+| doc/ | core and gain mirror design notes, design failures, design review table, model rules, bench times |
 | tests/ | tests of the Python package |
