@@ -116,3 +116,26 @@ built yet, and the row then also stands in signoff/pending.
        at 125 C and code 0, from an operating point of the mirror at 1.8 V.
      - gain_step row at every corner (trim bench), leakage from a development operating point
        at tt and ff, 125 C
+   * - D1
+     - In the first pulse stage the switch followed set_n before the latch had committed, and the
+       timer re-armed while set_n was still low, so FOUT gave second and partial pulses.
+     - Blocks the design
+     - The comparator commits done_n through an AOI gate, the switch driver acts on done_n and
+       holds dis until set_n is released, and the timer is reset only through dis_n (design
+       failures).
+     - pulse_errors on the 2.5 ns step (schematic): 0 in the oscillation, supply and start-up
+       benches at tt, slow and fast and at ff, 1.62 V, 125 C, and in the oscillation bench at the
+       other three crossings. No reading was refused (bench time note and design failures).
+   * - D4
+     - The 10 ns step read the tt frequency 0.18 % high, and the supply figure rested on step
+       errors being equal at three supplies.
+     - Risks supply_error
+     - Whole-circuit benches start from operating points on a 2.5 ns step, and every transient
+       figure is rerun on 0.625 ns.
+     - Convergence table in the bench time note (schematic, present core)
+   * - D6
+     - A whole CI run took 279 CPU minutes, over 140 minutes on 2 cores.
+     - Blocks landing
+     - Shorter oscillation and supply runs from operating points, and a start-up run that ends
+       once the output has settled.
+     - CPU time a run in the bench time note. A measured CI run on the new core: not yet run.

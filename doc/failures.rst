@@ -257,3 +257,66 @@ Started from its operating point, the trim bench's oscillator gave its first edg
 so a 7 us run had only four edges in one mismatch sample at tt. The ramp node is now set to 0 V
 for the operating point (.ic), the first edge comes after one period, and 8 us give five edges down
 to 0.65 MHz.
+
+Frequency outside the gain window at the passives crossings
+-----------------------------------------------------------
+
+The oscillation deck was run once at each crossing of the specification's ranges, at the crossing's
+own temperature and again at 27 C (schematic, mid codes, 2.5 ns step). The oscillator ran with one
+pulse a period and positive swing margins at every one of them, but at 27 C two crossings fall
+outside the 0.65 to 1.5 MHz that the gain trim can bring to 1 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - f at its temperature (MHz)
+     - f at 27 C (MHz)
+     - t_f at 27 C (ns)
+     - Swing margins at 27 C (V)
+   * - ss, 1.62 V, -40 C
+     - 0.841
+     - 1.157
+     - 2.28
+     - 0.468, 0.741
+   * - ff, 1.62 V, 125 C
+     - 1.271 (0.625 ns step)
+     - 0.877
+     - 2.05
+     - 0.382, 0.643
+   * - ss, 1.62 V, -40 C, passives low
+     - 1.282
+     - 1.792
+     - 2.05
+     - 0.468, 0.750
+   * - ff, 1.98 V, 125 C, passives high
+     - 0.889
+     - 0.623
+     - 5.31
+     - 0.402, 0.607
+
+With typical passives the MOS corners move f the other way from the passives (1.157 MHz at ss,
+0.877 MHz at ff at 1.62 V, against 1.002 MHz at tt). The sign-off corners pair ss with high and ff
+with low passives, so the two effects partly cancel there, and at the crossings they add. The
+oscillator only adds its fixed delay to a period set by I_core/(C VREF), so the oscillator cannot
+mend this. It needs a core current that moves less with the MOS corner, or a gain range wider than
+0.65 to 1.5. The case is listed and not mended.
+
+Slow recovery at ff with high passives
+--------------------------------------
+
+At ff, 1.98 V, 27 C with high passives the fixed delay t_f reads 5.31 ns (1.66 ns firing, 3.65 ns
+release), against the 4 ns that the trim arithmetic allows. I_core is lowest there, the comparator
+output recovers after the timer has ended, and the switch driver holds dis until set_n is released,
+so the release follows the comparator's current-limited recovery. The same crossing at 125 C reads
+1.59 ns. This run was not repeated on a finer step. The case is listed and not mended.
+
+Firing delay not resolved at ff, 1.62 V, 125 C
+----------------------------------------------
+
+At this crossing fire_n falls slowly, and on the 2.5 ns step dis rose up to 0.55 ns before the
+fire_n crossing in some periods and 1.3 ns after it in others. The oscillation deck read t_f as
+0.75 ns and the upper swing margin as 0.244 V, against 1.60 ns and 0.278 V on a 0.625 ns step,
+while the frequency moved only from 1.2722 to 1.2707 MHz. The delay figures of this crossing are
+therefore taken from the 0.625 ns run. At the sign-off corners the 2.5 ns step holds every figure
+(bench time note).
