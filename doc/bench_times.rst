@@ -33,10 +33,13 @@ the mean of the five before within 0.2 % and none of the ten lies more than 2 % 
 Otherwise it goes on to 65 us, so a run with too few edges or a drifting period is judged by the
 measurement on the whole run. The stop rule is tighter than the measurement's own check (1 % on the
 same means), and a period that still changed by 5 % after such a stop would need a time constant
-above about 100 us. In every start-up run of the present circuit the rule ended the run at 20 us.
+above about 100 us. In every start-up run of the present circuit the rule ended the run at 20 or
+22 us.
 
-The first circuit ran every bench on a 10 ns step. On it the supply bench at the fast corner read
-0.91 C with a runt pulse left out, and the tt oscillation read 0.18 % high (design failures).
+The first circuit ran every bench on a 10 ns step. Most of the CPU time goes into the time points
+at the switching edges, so a finer limit on the slow ramp adds little. The supply bench of the
+present circuit at the fast corner took 226 CPU s on 10 ns and 285 s on 2.5 ns for 2.5 times as
+many points, but read 0.704 C against 0.343 C (design failures).
 
 Convergence
 -----------
@@ -133,6 +136,15 @@ applied to its waveforms.
      - fail
      - (crossing run above)
    * - oscillation
+     - t_f_ns
+     - ff, 1.98 V, 27 C, passives high (crossing)
+     - 5.31
+     - 2.00
+     - 2.00 ns
+     - 166 %
+     - fail
+     - 82 / 225
+   * - oscillation
      - margin_below_v
      - tt
      - 0.7054
@@ -214,15 +226,17 @@ pulse_errors was 0 in every run of the table.
 
 The upper swing margin is least at the crossing of ff, 1.62 V and 125 C, which CI does not run.
 There the 2.5 ns step does not resolve the firing delay, and t_f and the upper swing margin fail
-the rule (design failures), so figures of that crossing come from the 0.625 ns step. Its frequency
-moves by 0.7 % of its margin.
+the rule. At ff, 1.98 V, 27 C with high passives one discharge pulse of the 2.5 ns run lost its
+timer edge and t_f failed as well (design failures). The delay figures of those crossings come
+from the 0.625 ns step. Their frequencies move by 0.12 % and 0.02 %.
 
 CPU time a run
 --------------
 
 The earlier figures are those of the first circuit on the 10 ns step, from the same kind of run at
 tt. The start-up bench on the full 65 us was also run at the fast corner and -40 C on the 10 ns
-step of the first circuit, for 469 CPU s, against 148 s now on the 2.5 ns step with the early end.
+step of the first circuit. It took 469 CPU s and read 0 us, as did the same run ended at 20 us by
+the stop rule (132 s). The present bench takes 148 s there on the 2.5 ns step.
 
 .. list-table::
    :header-rows: 1

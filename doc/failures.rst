@@ -280,7 +280,7 @@ outside the 0.65 to 1.5 MHz that the gain trim can bring to 1 MHz:
      - 2.28
      - 0.468, 0.741
    * - ff, 1.62 V, 125 C
-     - 1.271 (0.625 ns step)
+     - 1.272
      - 0.877
      - 2.05
      - 0.382, 0.643
@@ -292,7 +292,7 @@ outside the 0.65 to 1.5 MHz that the gain trim can bring to 1 MHz:
    * - ff, 1.98 V, 125 C, passives high
      - 0.889
      - 0.623
-     - 5.31
+     - 2.00 (0.625 ns step)
      - 0.402, 0.607
 
 With typical passives the MOS corners move f the other way from the passives (1.157 MHz at ss,
@@ -302,21 +302,26 @@ oscillator only adds its fixed delay to a period set by I_core/(C VREF), so the 
 mend this. It needs a core current that moves less with the MOS corner, or a gain range wider than
 0.65 to 1.5. The case is listed and not mended.
 
-Slow recovery at ff with high passives
---------------------------------------
+Delay figures of two crossings missed on the 2.5 ns step
+--------------------------------------------------------
 
-At ff, 1.98 V, 27 C with high passives the fixed delay t_f reads 5.31 ns (1.66 ns firing, 3.65 ns
-release), against the 4 ns that the trim arithmetic allows. I_core is lowest there, the comparator
-output recovers after the timer has ended, and the switch driver holds dis until set_n is released,
-so the release follows the comparator's current-limited recovery. The same crossing at 125 C reads
-1.59 ns. This run was not repeated on a finer step. The case is listed and not mended.
-
-Firing delay not resolved at ff, 1.62 V, 125 C
-----------------------------------------------
-
-At this crossing fire_n falls slowly, and on the 2.5 ns step dis rose up to 0.55 ns before the
-fire_n crossing in some periods and 1.3 ns after it in others. The oscillation deck read t_f as
+At ff, 1.62 V, 125 C fire_n falls slowly, and on the 2.5 ns step dis rose up to 0.55 ns before
+the fire_n crossing in some periods and 1.3 ns after it in others. The oscillation deck read t_f as
 0.75 ns and the upper swing margin as 0.244 V, against 1.60 ns and 0.278 V on a 0.625 ns step,
-while the frequency moved only from 1.2722 to 1.2707 MHz. The delay figures of this crossing are
-therefore taken from the 0.625 ns run. At the sign-off corners the 2.5 ns step holds every figure
-(bench time note).
+while the frequency moved only from 1.2722 to 1.2707 MHz. At ff, 1.98 V, 27 C with high passives,
+timed_n was not seen crossing mid-supply within one discharge pulse of the 2.5 ns run, so that
+pulse's release was taken from set_n 20 ns earlier and t_f read 5.31 ns. On the 0.625 ns step every
+pulse ends 0.37 ns after the timer, t_f reads 2.00 ns and the frequency 0.6225 against 0.6226 MHz.
+The delay figures of the crossings are therefore taken from the 0.625 ns runs where those were
+made. At the sign-off corners the 2.5 ns step holds every figure (bench time note).
+
+Supply figure followed the time step
+------------------------------------
+
+The supply bench of the present circuit at the fast corner and 27 C (schematic, each run from its
+operating point) reads 0.704 C on a 10 ns step, 0.343 C on 2.5 ns and 0.331 C on 0.625 ns, with one
+pulse a period in every run. The 10 ns step therefore moved the period by different amounts at
+1.62, 1.8 and 1.98 V, and those differences alone made up half of the figure. The benches of the
+whole circuit run on the 2.5 ns step, which costs about a quarter more CPU time than 10 ns (285
+against 226 s for this run), and every transient figure is checked against 0.625 ns in the bench
+time note.
