@@ -46,8 +46,8 @@ Convergence
 
 A transient figure counts once a run on a step four times finer moves it by at most a tenth of its
 margin to the limit. Each figure was run at tt and at the corner where its margin is least. The
-limits are those of the sign-off rows. t_f has no row and is judged against the 4 ns that the
-trim arithmetic assumes, and the swing margins against zero. The fine runs of the oscillation
+limits are those of the sign-off rows. t_f has no row and is judged against the 4 ns to which the
+design holds it (design review, finding R2), and the swing margins against zero. The fine runs of the oscillation
 figures used the current bench, which runs the same deck once, with the oscillation measurement
 applied to its waveforms.
 
@@ -193,11 +193,11 @@ applied to its waveforms.
      - error_c
      - slow
      - 0.6357
-     - SLOWSUP_FINE
+     - 0.6119
      - 0.36 C
-     - SLOWSUP_SHARE
-     - SLOWSUP_RESULT
-     - 238 / SLOWSUP_CPU
+     - 6.5 %
+     - pass
+     - 238 / 529
    * - startup
      - settle_us
      - tt, -40 C
