@@ -82,6 +82,15 @@ applied to its waveforms.
      - pass
      - 117 / 222
    * - oscillation
+     - freq_mhz
+     - slow, 27 C
+     - 0.80655
+     - 0.80653
+     - 0.157 MHz
+     - 0.02 %
+     - pass
+     - 82 / 230
+   * - oscillation
      - t_f_ns
      - tt
      - 1.667
@@ -217,11 +226,11 @@ applied to its waveforms.
      - pass
      - 148 / 354
 
-The corner of least margin is fast at 27 C for frequency_corners (0.807 MHz at slow and 27 C is
-0.157 MHz from its limit, on the 2.5 ns step), slow for t_f, fast at 125 C for the swing margin
-above the inverter's threshold among the sign-off corners, and slow for supply_error (0.636 C on the
-2.5 ns step, against 0.419 C at tt and 0.343 C at fast). Every start-up run of the present circuit
-settles at once, so the start-up runs were taken at -40 C, where the first circuit took longest.
+The corner of least margin is fast at 27 C for frequency_corners, with slow at 27 C only 1 kHz
+further from its limit, slow for t_f, fast at 125 C for the swing margin above the inverter's
+threshold among the sign-off corners, and slow for supply_error (0.636 C on the 2.5 ns step,
+against 0.419 C at tt and 0.343 C at fast). Every start-up run of the present circuit settles at
+once, so the start-up runs were taken at -40 C, where the first circuit took longest.
 pulse_errors was 0 in every run of the table.
 
 The upper swing margin is least at the crossing of ff, 1.62 V and 125 C, which CI does not run.
