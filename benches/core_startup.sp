@@ -3,7 +3,7 @@ core start-up after a supply ramp
 VDD VDD 0 PWL(0 0 {ramp_us*1u} {vdd})
 
 * dac stand-in at mid code, following the supply as the real string does
-VTB tbsource 0 PWL(0 0 {ramp_us*1u} 0.45)
+VTB tbsource 0 PWL(0 0 {ramp_us*1u} 0.487)
 RTB tbsource vtb 100k
 
 XCORE VDD 0 vtb core hadt_core

@@ -7,6 +7,8 @@ laws give R_S(T). Run as `python3 -m hadtsense.curvature`.
 
 import numpy as np
 
+from .constants import VTB_MID
+
 K_OVER_Q = 8.617333e-5
 T_LOW, T_HIGH = -40.0, 125.0
 T_NOMINAL = 27.0
@@ -21,44 +23,48 @@ POLY = {
 PFET_LVT = (1.62, 0.19e-6, 1.5)
 NFET = (1.25, 1.8e-6, 1.5)
 
-# l = 8 nmos in the pairs, fitted to their simulated gate-voltage differences at 27 C (tt).
-# The lvt pair uses the same fit, because only its threshold differs much and that cancels in a pair.
+# l = 8 nmos, fitted to their simulated gate voltages at 27 C (tt), and the wide lvt nmos at l = 2 to 4
 NFET_LONG = (1.25, 0.43e-6, 1.5)
+NFET_LVT_LONG = (1.25, 0.48e-6, 1.5)
+NFET_LVT_WIDE = (1.3, 0.67e-6, 1.5)
 
 # m7: threshold at 27 C, its drift, width over length
 M7_VT0 = 0.6086
 M7_DRIFT = -0.55e-3
 M7_ASPECT = 6.0
 
-V_TB = 0.45
-I_NOMINAL = 3.53e-6
+V_TB = VTB_MID
+I_NOMINAL = 3.64e-6
 
-# every pair runs its dense side at one unit, the replica current, which is a little under I_core/3
+# the unit that biases every pair is the replica current, a little over a quarter of I_core,
 # because the m7 cascode bias also flows in the replica resistor
-UNIT_SHARE = 0.264
+UNIT_SHARE = 0.271
 
 
-def pair(device, dense_aspect, ratio):
-    """Pair entry from the dense side's W/L and the density ratio K of its two sides."""
-    return device, UNIT_SHARE * I_NOMINAL / (device[1] * dense_aspect), ratio
+def share_law(shares):
+    """A side's current in units over temperature, from the tt operating point at -40, 27 and 125 C.
 
-
-def triode_tail_ratio(size_ratio, shares):
-    """K(T) of an nmos pair whose wide side gets what its triode tail passes beyond the dense side's unit.
-
-    The shares are the wide side's current in units at -40, 27 and 125 C, read from the tt operating
-    point. They rise with temperature because the tail's drain-source voltage does, so K falls.
-    """
+    The dense sides of pairs 2 and 3 carry a unit plus the boost, which grows faster than the unit
+    when hot, and the wide sides carry what the tail passes beyond that."""
     fit = np.polyfit([T_LOW, T_NOMINAL, T_HIGH], shares, 2)
-    return lambda celsius: size_ratio / np.polyval(fit, np.asarray(celsius, float))
+    return lambda celsius: np.polyval(fit, np.asarray(celsius, float))
 
 
-# Pair 1 has K = 16 from its sizes alone. The nmos pairs have size ratios of 2 and 2.24, so their K
-# comes from the tails, about 6 at 27 C.
+def side(device, aspect, shares=None):
+    """One side of a pair: device fit, W/L and its current in units (one unit when not given)."""
+    return device, aspect, share_law(shares) if shares is not None else (lambda celsius: 1.0)
+
+
+def pair(dense, wide, threshold=(0.0, 0.0)):
+    """A pair from its dense and wide sides; threshold is V_T(dense) - V_T(wide) at 27 C and its drift."""
+    return dense, wide, threshold
+
+
 PAIRS = [
-    pair(PFET_LVT, 4 / 1, 16.0),
-    pair(NFET_LONG, 1 / 8, triode_tail_ratio(2.0, [0.243, 0.329, 0.370])),
-    pair(NFET_LONG, 0.5 / 8, triode_tail_ratio(2.24, [0.230, 0.372, 0.499])),
+    pair(side(PFET_LVT, 15 / 1), side(PFET_LVT, 16 * 7 / 1)),
+    pair(side(NFET_LONG, 4.4 / 8, [1.128, 1.284, 1.583]), side(NFET_LVT_WIDE, 2 * 30 / 2, [0.811, 0.856, 0.890]),
+         threshold=(0.088, -0.134e-3)),
+    pair(side(NFET_LVT_LONG, 1.45 / 8, [1.132, 1.173, 1.283]), side(NFET_LVT_LONG, 2 * 0.74 / 4, [0.779, 0.844, 0.897])),
 ]
 
 
@@ -87,11 +93,16 @@ def resistance(celsius, poly, r_nominal=1.0):
     return r_nominal * (1 + tc1 * delta + tc2 * delta ** 2)
 
 
-def pair_voltage(celsius, current, device, ic_dense, ratio):
-    n, _, mobility = device
-    ratio = ratio(celsius) if callable(ratio) else ratio
-    ic = ic_dense * (current / I_NOMINAL) / specific_scale(celsius, mobility)
-    return n * thermal_voltage(celsius) * (ekv_inverse(ic) - ekv_inverse(ic / ratio))
+def pair_voltage(celsius, current, dense, wide, threshold):
+    """Gate-source voltage of the dense side minus that of the wide side."""
+    celsius = np.asarray(celsius, float)
+    unit = UNIT_SHARE * current
+    voltage = threshold[0] + threshold[1] * (celsius - T_NOMINAL)
+    for (device, aspect, share), sign in ((dense, 1), (wide, -1)):
+        n, i_square, mobility = device
+        ic = unit * share(celsius) / (i_square * aspect * specific_scale(celsius, mobility))
+        voltage = voltage + sign * n * thermal_voltage(celsius) * ekv_inverse(ic)
+    return voltage
 
 
 def gate_source_m7(celsius, current, source):

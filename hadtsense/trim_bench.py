@@ -22,12 +22,12 @@ import numpy as np
 
 from . import measure, trim
 from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_0N, T_FN, TRIM_HIGH_C,
-                        TRIM_LOW_C, TRIM_VDD)
+                        TRIM_LOW_C, TRIM_VDD, VTB_MID)
 
 OFFSET_BITS, GAIN_BITS = 8, 12
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, 125.0)
 RAMP_HOLD = 0.3
-SWEEP = np.linspace(0.38, 0.52, 9)
+SWEEP = np.linspace(VTB_MID - 0.07, VTB_MID + 0.07, 9)
 FIT_DEGREE = 6
 # a sextic follows the tt sweeps to 0.4 ppm; 2 ppm is 0.0005 C at 125 C
 FIT_TOLERANCE = 2e-6
@@ -72,7 +72,7 @@ def dc_deck(header, netlist, vtb_high):
     then the gain probes are read at the upper trim point with VTB at the DAC's mid-code voltage."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
     lines = ["core and mirror over vtb and gain", f".include {header}", f".include {netlist}",
-             f"vsupply vdd 0 {TRIM_VDD}", "vtbsource vtb 0 0.45", f"vhold iosc 0 {RAMP_HOLD}"]
+             f"vsupply vdd 0 {TRIM_VDD}", f"vtbsource vtb 0 {VTB_MID:g}", f"vhold iosc 0 {RAMP_HOLD}"]
     for bit in range(GAIN_BITS):
         lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
     lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",

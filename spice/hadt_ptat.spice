@@ -3,92 +3,111 @@
 
 * replica of m7 and its cascode
 XMPR vprs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit source, lvt for headroom at 1.62 V, long l for matching
-XMPRC VBP vpc vprs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, gate tied below so the diode keeps the same vds as every copy
-XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as the m7 cascode and lvt like it, keeps the replica drain off the supply
+XMPRC VBP vpc vprs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ narrower than the other cascodes, so it stays saturated at 125 C and ff with the diode at its drain
+XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ as the m7 cascode and lvt like it, keeps the replica drain off the supply
 XMR vrd VPTAT vsr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ one segment of m7, so the replica runs at the core density
 * three times r_s, so the replica carries a third of the core current
-XRR1 vsr rr1 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR6 rr5 rr6 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR8 rr7 rr8 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR9 rr8 rr9 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR10 rr9 rr10 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po w=1 l=70
-XRR12 rr11 VSS VSS sky130_fd_pr__res_high_po w=1 l=70
+XRR1 vsr rr1 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR6 rr5 rr6 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR8 rr7 rr8 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR9 rr8 rr9 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR10 rr9 rr10 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR12 rr11 VSS VSS sky130_fd_pr__res_high_po_1p41 l=98.7
 
 * nmos bias
 XMPN xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit
-XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode
-XMNB vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ nmos unit, long l for matching of the sinks
+XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMNB vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ nmos unit, wide and short so that every tail keeps 50 mV over its saturation voltage
 
 * pmos cascode bias
-XMNP vpc vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one unit sink
-XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit at full current, leaves about 0.2 V across every unit source
+XMNP vpc vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
+XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ quarter unit at full current, leaves about 0.2 V across every unit source
 
 * pair 1, pmos, lifts the dac voltage
-* weak to moderate inversion, because a strong-inversion pmos pair is concave and pushes s1 into the tail at 1.62 V
-XMT1a xmt1as VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, two units
-XMT1aC s1 vpc xmt1as VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
-XMT1b xmt1bs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, two units
-XMT1bC s1 vpc xmt1bs VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
-XMA1 VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ dense side, gate only load on vtb
-XMB1a v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ k = 16, same device as xma1
-XMB1b v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1c v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1d v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1e v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1f v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1g v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1h v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1i v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1j v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1k v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1l v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1m v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1n v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1o v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMB1p v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ as xmb1a
-XMS1 v1 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one unit sink
+* weak inversion with k = 8, so s1 stays under the tail cascode at 1.62 V and the top code
+XMT1a xmt1as VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit
+XMT1aC s1 vpc xmt1as VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMT1b xmt1bs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit
+XMT1bC s1 vpc xmt1bs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMA1a VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ dense side, two units, gate only load on vtb
+XMA1b VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xma1a
+XMB1a v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ sixteen units against two give k = 8
+XMB1b v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1c v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1d v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1e v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1f v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1g v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1h v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1i v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1j v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1k v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1l v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1m v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1n v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1o v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMB1p v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xmb1a
+XMS1 v1 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
 
-* pair 2, nmos lvt, the main convex term
-* lvt keeps s2 above the tail's saturation voltage with v1 at only about 0.6 V
-XMT2a s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
-XMT2b s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
-XMAC2 VDD VPTAT d2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drain cascode, holds xma2 off the supply against dibl
-XMA2a d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ wide side, two units
-XMA2b d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ as xma2a
-XMB2 v2 v2 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ dense side, strong inversion, its bias rising with i_core makes dv convex
+* boost reference
+* the lvt diode drives standard sinks, so their current grows faster than the unit when hot
+XMXP xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMXPC vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMX vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ narrow lvt diode, w sets the boost's rise over temperature
+
+* pair 2, nmos, the main lift and convex term
+* the tail is saturated, so vtb reaches v2 as an offset. the boost adds the same current to xmb2 and to
+* the tail, so the wide side keeps its unit while the dense side's overdrive grows faster than t.
+XMT2a s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit sink
+XMT2b s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit sink
+XMAC2 VDD VPTAT d2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ drain cascode, holds xma2 off the supply against dibl
+XMA2a d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ wide side in weak inversion, low vgs leaves s2 above the tail's saturation voltage
+XMA2b d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ as xma2a
+XMB2 v2 v2 s2 VSS sky130_fd_pr__nfet_01v8 w=4.4 l=8 ad=1.276 as=1.276 pd=9.38 ps=9.38 nf=1 $ dense side, strong inversion, w sets i_core
 XMS2 xms2s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
-XMS2C v2 vpc xms2s VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMS2C v2 vpc xms2s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMQ2S s2 vx VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ boost into the tail, w sets the curvature
+XMQ2D q2c vx VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ as xmq2s, feeds the boost mirror
+XMQ2P vq2 vq2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ boost mirror diode, unit size
+XMQ2M xmq2s vq2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmq2p
+XMQ2C v2 vpc xmq2s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMQ2K vq2 v1 q2c VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ copy of the wide side, holds q2c at s2
 
 * pair 3, nmos, trims the curvature
-XMT3a s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
-XMT3b s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ tail, two units
-XMAC3 VDD VPTAT d3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ drain cascode, as xmac2
-XMA3a d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.56 l=8 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 $ wide side, 2.24 times xmb3, balances the residue of tt against fast
-XMA3b d3 v2 s3 VSS sky130_fd_pr__nfet_01v8 w=0.56 l=8 ad=0.1624 as=0.1624 pd=1.7 ps=1.7 nf=1 $ as xma3a
-XMB3 VPTAT VPTAT s3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ dense side, narrow and long for a strongly convex dv
+XMT3a s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit sink
+XMT3b s3 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit sink
+XMAC3 VDD VPTAT d3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ drain cascode, as xmac2
+XMA3a d3 v2 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nf=1 $ wide side, 1.5 times denser than xmb3, balances the lift of pair 2
+XMA3b d3 v2 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nf=1 $ as xma3a
+XMB3 VPTAT VPTAT s3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=8 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nf=1 $ dense side, moderate inversion keeps s3 above the tail at the lowest code
 XMS3 xms3s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
-XMS3C VPTAT vpc xms3s VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMQ3S s3 vx VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 $ boost into the tail, w sets the curvature
+XMQ3D q3c vx VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 $ as xmq3s, feeds the boost mirror
+XMQ3P vq3 vq3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ boost mirror diode, unit size
+XMQ3M xmq3s vq3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmq3p
+XMS3C VPTAT vpc xms3s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMQ3C VPTAT vpc xmq3s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ narrow, so its weak-inversion vgs leaves room under vptat at 1.62 V and 125 C
+XMQ3K vq3 v2 q3c VSS sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nf=1 $ copy of one wide-side device, holds q3c near s3
 
 * m7 cascode bias
 * xmcb sits on the replica source and runs far denser than the cascode, so m7 keeps 0.12 to 0.22 V across it.
 * xmcb and both cascodes are lvt to hold vcas low, because at 1.62 V and 125 C xmpcc otherwise drops out
 * and the change in the xmcb current that flows into vsr bends the core current up by several degrees.
-XMPC vpcs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit
-XMPCC VCAS vpc vpcs VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ quarter unit cascode
+XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ quarter unit, uncascoded for room under vcas, long l so vdd barely moves it
 XMCB VCAS VCAS vsr VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ narrow and long for a high gate voltage, w sets the m7 headroom at -40 C
 
 * loop compensation
-XCC VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF, makes the mirror gate line the dominant pole of the self-bias loop
+XCC VBP VDD sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF, makes the mirror gate line the dominant pole over the boost mirrors too
 
 * start-up
 XMU1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, lvt so it still turns on at 1.62 V and -40 C
-XMU2 kick vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ four units, holds kick near VSS from -40 C up
+XMU2 kick vnb VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ four units, holds kick near VSS from -40 C up
 XMU3 VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, l=2 for low leakage once released
 XMU4 vpc kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as xmu3, pulls the cascode gates down too because the cascodes otherwise stay off with no current
 

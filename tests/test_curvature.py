@@ -20,9 +20,19 @@ def test_straight_voltage_over_flat_resistor_is_straight(monkeypatch):
 def test_weak_inversion_pair_is_proportional_to_absolute_temperature():
     celsius = np.array([-40.0, 27.0, 125.0])
     device = (1.3, 1e-6, 1.5)
-    voltage = curvature.pair_voltage(celsius, 3e-6, device, 1e-6, 10.0)
+    current = 1e-9 / curvature.UNIT_SHARE
+    voltage = curvature.pair_voltage(celsius, current, curvature.side(device, 1e3), curvature.side(device, 1e4), (0.0, 0.0))
     expected = 1.3 * curvature.thermal_voltage(celsius) * np.log(10.0)
     assert voltage == pytest.approx(expected, rel=1e-3)
+
+
+def test_threshold_offset_adds_with_its_drift():
+    celsius = np.array([-40.0, 27.0, 125.0])
+    device = (1.3, 1e-6, 1.5)
+    dense, wide = curvature.side(device, 1.0), curvature.side(device, 4.0)
+    plain = curvature.pair_voltage(celsius, 3e-6, dense, wide, (0.0, 0.0))
+    shifted = curvature.pair_voltage(celsius, 3e-6, dense, wide, (0.1, -1e-4))
+    assert shifted - plain == pytest.approx(0.1 - 1e-4 * (celsius - 27.0))
 
 
 def test_core_solution_meets_its_own_equation():
@@ -35,13 +45,11 @@ def test_resistor_for_present_pairs_is_near_the_drawn_value():
     assert 80e3 < curvature.resistor_for(curvature.I_NOMINAL, "res_high_po") < 110e3
 
 
-def test_pair_entry_follows_the_dense_side_aspect():
-    narrow = curvature.pair(curvature.NFET_LONG, 1 / 8, 6.0)
-    wide = curvature.pair(curvature.NFET_LONG, 1 / 4, 6.0)
-    assert narrow[1] == pytest.approx(2 * wide[1])
-
-
-def test_triode_tail_ratio_meets_its_shares_and_falls_when_hot():
-    ratio = curvature.triode_tail_ratio(2.0, [0.25, 0.33, 0.40])
-    assert ratio(27.0) == pytest.approx(2.0 / 0.33)
-    assert ratio(-40.0) > ratio(27.0) > ratio(125.0)
+def test_share_law_meets_its_points_and_scales_the_side():
+    law = curvature.share_law([1.1, 1.3, 1.6])
+    assert law(np.array([-40.0, 27.0, 125.0])) == pytest.approx([1.1, 1.3, 1.6])
+    celsius = np.array([27.0])
+    device = (1.3, 1e-6, 1.5)
+    boosted = curvature.pair_voltage(celsius, 3e-6, curvature.side(device, 1.0, [1.1, 1.3, 1.6]), curvature.side(device, 1.0), (0.0, 0.0))
+    plain = curvature.pair_voltage(celsius, 3e-6, curvature.side(device, 1.0), curvature.side(device, 1.0), (0.0, 0.0))
+    assert plain == pytest.approx(0.0, abs=1e-12) and boosted > 0

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from hadtsense import trim_bench
-from hadtsense.constants import F_27, GAIN_MID, OFFSET_MID, T_0N, T_FN
+from hadtsense.constants import F_27, GAIN_MID, OFFSET_MID, T_0N, T_FN, VTB_MID
 from hadtsense.trim_bench import BenchError
 
 CHARGE = 3e-6 * 0.97e-6
@@ -108,8 +108,8 @@ def test_short_offset_table_fails():
 
 def test_decks_read_the_header_and_netlist():
     for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice"),
-                 trim_bench.dc_deck("/run/header.spice", "/run/cells.spice", 0.45),
-                 trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
+                 trim_bench.dc_deck("/run/header.spice", "/run/cells.spice", VTB_MID),
+                 trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", VTB_MID)):
         assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
 
 
@@ -142,32 +142,32 @@ def sweep(current):
 
 def test_sweep_gives_a_smooth_current_between_its_points():
     def curve(vtb):
-        return 2.9e-6 * (1 + 0.4 * (vtb - 0.45) + 3.0 * (vtb - 0.45) ** 2)
-    voltages = np.array([0.3854, 0.41, 0.4493, 0.5127])
+        return 2.9e-6 * (1 + 0.4 * (vtb - VTB_MID) + 3.0 * (vtb - VTB_MID) ** 2)
+    voltages = VTB_MID + np.array([-0.0646, -0.04, -0.0007, 0.0627])
     assert trim_bench.sweep_currents(sweep(curve), voltages) == pytest.approx(curve(voltages), rel=1e-9)
 
 
 def test_sweep_outside_the_dac_range_fails():
     table = sweep(lambda vtb: 1e-6 + 2e-5 * vtb)
     with pytest.raises(BenchError):
-        trim_bench.sweep_currents(table, np.array([0.30, 0.45]))
+        trim_bench.sweep_currents(table, np.array([VTB_MID - 0.15, VTB_MID]))
 
 
 def test_sweep_that_the_fit_cannot_follow_fails():
-    # a kink of 1 % at 0.45 V, as a branch that switches half-way would give
-    table = sweep(lambda vtb: 3e-6 * (1 + 0.01 * (vtb > 0.45)))
+    # a kink of 1 % at mid code, as a branch that switches half-way would give
+    table = sweep(lambda vtb: 3e-6 * (1 + 0.01 * (vtb > VTB_MID)))
     with pytest.raises(BenchError):
-        trim_bench.sweep_currents(table, np.array([0.45]))
+        trim_bench.sweep_currents(table, np.array([VTB_MID]))
 
 
 def test_short_or_dead_sweep_fails():
     table = sweep(lambda vtb: 1e-6 + 2e-5 * vtb)
     short = {name: values[:5] for name, values in table.items()}
     with pytest.raises(BenchError):
-        trim_bench.sweep_currents(short, np.array([0.45]))
-    dead = dict(table, **{"i(vhold)": table["i(vhold)"] - 1.0e-5})
+        trim_bench.sweep_currents(short, np.array([VTB_MID]))
+    dead = dict(table, **{"i(vhold)": table["i(vhold)"] - 1.2e-5})
     with pytest.raises(BenchError):
-        trim_bench.sweep_currents(dead, np.array([0.45]))
+        trim_bench.sweep_currents(dead, np.array([VTB_MID]))
 
 
 def test_untrimmed_intercept_of_a_nominal_part():

@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from hadtsense.constants import VTB_MID  # noqa: E402
 from hadtsense.measure import nonlinearity_c  # noqa: E402
 
 HIGH_SHEET, HIGH_HEAD = 325.0, 345.8312
@@ -34,7 +35,7 @@ DECK = """core nonlinearity with {poly}
 .include hadt_cs.spice
 .include hadt_core.spice
 VDD VDD 0 {{vdd}}
-VTB tbsource 0 0.45
+VTB tbsource 0 {vtb}
 RTB tbsource vtb 100k
 XCORE VDD 0 vtb core hadt_core
 VMEAS iin core 0
@@ -73,7 +74,7 @@ def run(folder, poly, pdk):
     for cell in ("hadt_ptat", "hadt_cs", "hadt_core"):
         text = (ROOT / "spice" / f"{cell}.spice").read_text()
         (folder / f"{cell}.spice").write_text(to_generic(text) if poly == "res_generic_po" else text)
-    (folder / "deck.sp").write_text(DECK.format(poly=poly, pdk=pdk))
+    (folder / "deck.sp").write_text(DECK.format(poly=poly, pdk=pdk, vtb=VTB_MID))
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdout=log,
