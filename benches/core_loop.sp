@@ -3,7 +3,7 @@ core self-bias loop step response
 VDD VDD 0 {vdd}
 
 * dac stand-in at mid code
-VTB tbsource 0 0.487
+VTB tbsource 0 0.497
 RTB tbsource vtb 100k
 
 * hadt_core, flattened one level to reach the loop node

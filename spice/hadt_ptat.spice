@@ -2,39 +2,40 @@
 .subckt hadt_ptat VDD VSS VTB VPTAT VCAS VBP
 
 * replica of m7 and its cascode
-XMPR vprs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit source, lvt for headroom at 1.62 V, long l for matching
-XMPRC VBP vpc vprs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ narrower than the other cascodes, so it stays saturated at 125 C and ff with the diode at its drain
-XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ as the m7 cascode and lvt like it, keeps the replica drain off the supply
+XMPR vprs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit source, lvt for headroom at 1.62 V, long l for matching, wide for a low saturation voltage at -40 C
+XMPRC VBP vpc vprs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMRC VBP VCAS vrd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1 $ as the m7 cascode, keeps the replica drain off the supply
 XMR vrd VPTAT vsr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ one segment of m7, so the replica runs at the core density
 * three times r_s, so the replica carries a third of the core current
-XRR1 vsr rr1 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR6 rr5 rr6 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR8 rr7 rr8 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR9 rr8 rr9 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR10 rr9 rr10 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po_1p41 l=98.7
-XRR12 rr11 VSS VSS sky130_fd_pr__res_high_po_1p41 l=98.7
+XRR1 vsr rr1 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR2 rr1 rr2 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR3 rr2 rr3 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR4 rr3 rr4 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR5 rr4 rr5 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR6 rr5 rr6 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR7 rr6 rr7 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR8 rr7 rr8 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR9 rr8 rr9 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR10 rr9 rr10 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po_1p41 l=90
+XRR12 rr11 VSS VSS sky130_fd_pr__res_high_po_1p41 l=90
 
 * nmos bias
-XMPN xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ unit
-XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+* every pmos source is a w=16 l=4 unit with a w=16 l=2 cascode from vpc
+XMPN xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit
+XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, l=2 so that the copies follow vdd as little as the replica
 XMNB vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ nmos unit, wide and short so that every tail keeps 50 mV over its saturation voltage
 
 * pmos cascode bias
 XMNP vpc vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
-XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ quarter unit at full current, leaves about 0.2 V across every unit source
+XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ a quarter of the unit's width at a full unit, w balances the sources at -40 C against the cascodes at 125 C
 
 * pair 1, pmos, lifts the dac voltage
 * weak inversion with k = 8, so s1 stays under the tail cascode at 1.62 V and the top code
-XMT1a xmt1as VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit
-XMT1aC s1 vpc xmt1as VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, short l for a low saturation voltage
-XMT1b xmt1bs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit
-XMT1bC s1 vpc xmt1bs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, short l for a low saturation voltage
+XMT1a xmt1as VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ tail, one unit
+XMT1aC s1 vpc xmt1as VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMT1b xmt1bs VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ tail, one unit
+XMT1bC s1 vpc xmt1bs VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
 XMA1a VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ dense side, two units, gate only load on vtb
 XMA1b VSS VTB s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ as xma1a
 XMB1a v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1 $ sixteen units against two give k = 8
@@ -57,9 +58,9 @@ XMS1 v1 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=
 
 * boost reference
 * the lvt diode drives standard sinks, so their current grows faster than the unit when hot
-XMXP xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMXP xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ one unit source
 XMXPC vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
-XMX vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.58 ps=3.58 nf=1 $ narrow lvt diode, w sets the boost's rise over temperature
+XMX vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1 $ narrow lvt diode, w sets the boost's rise over temperature
 
 * pair 2, nmos, the main lift and convex term
 * the tail is saturated, so vtb reaches v2 as an offset. the boost adds the same current to xmb2 and to
@@ -67,15 +68,20 @@ XMX vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=4 ad=0.435 as=0.435 pd=3.5
 XMT2a s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit sink
 XMT2b s2 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ tail, one unit sink
 XMAC2 VDD VPTAT d2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ drain cascode, holds xma2 off the supply against dibl
-XMA2a d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ wide side in weak inversion, low vgs leaves s2 above the tail's saturation voltage
-XMA2b d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ as xma2a
-XMB2 v2 v2 s2 VSS sky130_fd_pr__nfet_01v8 w=4.4 l=8 ad=1.276 as=1.276 pd=9.38 ps=9.38 nf=1 $ dense side, strong inversion, w sets i_core
-XMS2 xms2s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
-XMS2C v2 vpc xms2s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, short l for a low saturation voltage
-XMQ2S s2 vx VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ boost into the tail, w sets the curvature
-XMQ2D q2c vx VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78 nf=1 $ as xmq2s, feeds the boost mirror
-XMQ2P vq2 vq2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ boost mirror diode, unit size
-XMQ2M xmq2s vq2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmq2p
+XMA2a d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ wide side, six units in weak inversion, low vgs leaves s2 above the tail's saturation voltage
+XMA2b d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as xma2a
+XMA2c d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as xma2a
+XMA2d d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as xma2a
+XMA2e d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as xma2a
+XMA2f d2 v1 s2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1 $ as xma2a
+XMB2a v2 v2 s2 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 $ dense side, two units in strong inversion, w sets i_core
+XMB2b v2 v2 s2 VSS sky130_fd_pr__nfet_01v8 w=2.2 l=8 ad=0.638 as=0.638 pd=4.98 ps=4.98 nf=1 $ as xmb2a
+XMS2 xms2s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ one unit source
+XMS2C v2 vpc xms2s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMQ2S s2 vx VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 nf=1 $ boost into the tail, w sets the curvature
+XMQ2D q2c vx VSS VSS sky130_fd_pr__nfet_01v8 w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38 nf=1 $ as xmq2s, feeds the boost mirror through xmq2k
+XMQ2P vq2 vq2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ boost mirror diode, unit size
+XMQ2M xmq2s vq2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmq2p
 XMQ2C v2 vpc xmq2s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
 XMQ2K vq2 v1 q2c VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1 $ copy of the wide side, holds q2c at s2
 
@@ -86,28 +92,28 @@ XMAC3 VDD VPTAT d3 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16
 XMA3a d3 v2 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nf=1 $ wide side, 1.5 times denser than xmb3, balances the lift of pair 2
 XMA3b d3 v2 s3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nf=1 $ as xma3a
 XMB3 VPTAT VPTAT s3 VSS sky130_fd_pr__nfet_01v8_lvt w=1.45 l=8 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nf=1 $ dense side, moderate inversion keeps s3 above the tail at the lowest code
-XMS3 xms3s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit source
+XMS3 xms3s VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ one unit source, cascoded like the boost below so vptat does not follow vdd
 XMQ3S s3 vx VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 $ boost into the tail, w sets the curvature
-XMQ3D q3c vx VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 $ as xmq3s, feeds the boost mirror
-XMQ3P vq3 vq3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ boost mirror diode, unit size
-XMQ3M xmq3s vq3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmq3p
+XMQ3D q3c vx VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 nf=1 $ as xmq3s, feeds the boost mirror through xmq3k
+XMQ3P vq3 vq3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ boost mirror diode, unit size
+XMQ3M xmq3s vq3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmq3p
 XMS3C VPTAT vpc xms3s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
-XMQ3C VPTAT vpc xmq3s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ narrow, so its weak-inversion vgs leaves room under vptat at 1.62 V and 125 C
+XMQ3C VPTAT vpc xmq3s VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
 XMQ3K vq3 v2 q3c VSS sky130_fd_pr__nfet_01v8_lvt w=0.74 l=4 ad=0.2146 as=0.2146 pd=2.06 ps=2.06 nf=1 $ copy of one wide-side device, holds q3c near s3
 
 * m7 cascode bias
-* xmcb sits on the replica source and runs far denser than the cascode, so m7 keeps 0.12 to 0.22 V across it.
-* xmcb and both cascodes are lvt to hold vcas low, because at 1.62 V and 125 C xmpcc otherwise drops out
-* and the change in the xmcb current that flows into vsr bends the core current up by several degrees.
-XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ quarter unit, uncascoded for room under vcas, long l so vdd barely moves it
+* xmcb sits on the replica source and runs far denser than the cascode, so m7 keeps 0.1 to 0.2 V across it.
+* the source is not cascoded, because vcas reaches 1.3 V at 1.62 V and 125 C and a cascode there drops out,
+* and the change in the xmcb current that flows into vsr then bends the core current.
+XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ quarter unit, uncascoded for room under vcas, long l so vdd barely moves it
 XMCB VCAS VCAS vsr VSS sky130_fd_pr__nfet_01v8_lvt w=0.6 l=10 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ narrow and long for a high gate voltage, w sets the m7 headroom at -40 C
 
 * loop compensation
-XCC VBP VDD sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF, makes the mirror gate line the dominant pole over the boost mirrors too
+XCC VBP VDD sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ about 2.9 pF, makes the mirror gate line the dominant pole over the boost mirrors too. 1.8 pF overshot by 10 % at slow
 
 * start-up
 XMU1 kick VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ weak pull-up, lvt so it still turns on at 1.62 V and -40 C
-XMU2 kick vnb VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ four units, holds kick near VSS from -40 C up
+XMU2 kick vnb VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ four nmos units, holds kick near VSS from -40 C up
 XMU3 VBP kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ small, l=2 for low leakage once released
 XMU4 vpc kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ as xmu3, pulls the cascode gates down too because the cascodes otherwise stay off with no current
 
