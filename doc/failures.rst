@@ -143,7 +143,117 @@ In the CI run of the first circuit the output gave a runt pulse now and then, a 
 0.97 V some 15 to 18 ns after a full pulse: in the supply bench at the fast corner and 37 C, and in
 the trim bench's 30 C transient of one tt and one fast mismatch sample. The frequency measurement
 counted it as an edge, so the fast corner's supply figure came out as 0.32 C from a slope three
-times too steep. The measurement now refuses a reading with a period shorter than half the median,
-because a counter on the output may see the same edge. The cause in the pulse stage or latch, or a
-time step of 10 ns that is too coarse there, is not found yet, and the supply row at the fast corner
-stands on the pending list with 0.91 C, read with that edge removed by hand.
+times too steep. The measurement still refuses a reading with a period shorter than half the
+median, because a counter on the output may see the same edge. The cause was the 10 ns step acting
+on the pulse stage's race between set_n and the timer (next note). The oscillation, supply and
+start-up benches now also print pulse_errors, the number of output and switch pulses beyond or short
+of one in each charge of the timing capacitor, counted at a quarter of the supply.
+
+Discharge latch fired twice
+---------------------------
+
+In the first pulse stage, dis = NAND(set_n, done_n) drove the discharge switch, done_n =
+NAND(dis, timed_n) held it, and the timer was reset by done_n alone. The switch therefore followed
+set_n before the latch had committed, and the timer re-armed as soon as the pulse ended, whether or
+not set_n had been released. The supply bench's 37 C case at the fast corner was run again with
+the latch nodes saved (schematic, whole circuit). On a 0.2 ns step limit every crossing gave one
+pulse: set_n was released 4.6 ns after it was asserted and the timer ended 13 ns after it, so the
+stage won its race by about 8 ns, and the periods lay within 704.2 to 704.9 ns. On the 10 ns step
+the same run stepped over the comparator's transition in every second period (fire_n never crossed
+mid-rail, done_n fell before dis rose and FOUT overshot to 2.1 V), and the periods alternated
+between 694 and 705 ns. A stage whose single pulse rests on a race, with the set input wired
+straight to the switch, is what turned those coarse steps into second and partial pulses.
+
+The comparator now sets done_n through an AOI gate, done_n = NOT(timed_n (fire + pulse)), in which
+the small inverter output pulse holds done_n low, so the stage commits to a whole pulse at the set
+edge. The switch driver takes done_n, dis = NOT(done_n (set_n + timed_n)). pulse carries a far
+lighter load than dis and passes its threshold before dis turns the switch on, so a set that does
+not commit the latch does not move the ramp. The driver keeps dis high after the timer while set_n
+is still low, so the ramp is held at zero until the comparator has recovered, and the timer is
+reset only through dis_n, which cannot rise before set_n is released. The stage therefore cannot
+re-arm while set is asserted. The firing path keeps three gates (fire_n, fire, done_n, dis), the
+timer and detector keep their copies of I_core, and the switch is unchanged.
+
+Pulse count missed a ramp crossing
+----------------------------------
+
+The first pulse count took a comparator crossing as the ramp rising through VREF. At the fast
+corner and 125 C (oscillation bench, 2.5 ns step) the comparator fired once with the ramp 1.4 mV
+short of VREF, so that cycle was merged with the next and the count read two errors for a clean
+run. A cycle now starts when the ramp rises through 0.9 VREF after having fallen below 0.5 VREF,
+which still merges a partial discharge with the charge that follows it.
+
+Firing delay paired with the next period
+----------------------------------------
+
+In the same run the firing buffer, whose threshold lies below mid-rail, set the latch in one period
+before fire_n crossed mid-rail, and the delay from fire_n to dis was paired with the next period's
+dis edge, so t_f read 21.8 ns. Each fire_n edge is now paired with the nearest dis edge on either
+side, and the release delay is taken from the later of the timer's end and the comparator's
+recovery, since either can end the pulse.
+
+Binary gain legs left gaps under mismatch
+-----------------------------------------
+
+The gain mirror with 16 base units, binary coarse groups of 1 to 16 units and a binary fine
+sub-DAC of 127/64 units met the review's step only without mismatch. Its legs were measured one
+at a time in operating points of the mirror alone (schematic, tt, 110 C, 32 mismatch samples):
+a unit cell varies by about 4.5 %, the carry into GAIN11 by 0.21 unit and the carry into GAIN6
+by 0.42 of the least significant step, because the upper fine bits were made of eight-deep stacks.
+The largest gap between neighbouring settings reached 0.143 % of I_osc (0.47 C at 125 C) against
+0.091 % at code 0, and 0.115 % within the range of 0.65 to 1.5. A fine full scale of 1.2 to 1.5
+units, as first proposed, leaves 0.2 to 0.5 unit of overlap at the carry into GAIN11 against a
+sigma of 0.21 unit there, so it was not simulated. The fix makes every carry land short of binary: GAIN10 and GAIN11 hold 7.5 and 11 units, the
+base 19 units and the input 38, and the three upper fine bits repeat an element of about 13.5
+least significant steps instead of 16. The largest gap is then the least significant step at code 0.
+The gain mirror's design note gives the legs and the figures.
+
+Exact binary lower fine bits gave gaps of 1.07 to 1.2 steps
+-----------------------------------------------------------
+
+The first redundant mirror kept GAIN0 to GAIN3 exactly binary (stacks of 72, 36 and 18, and 9).
+With mismatch their carries stepped by up to 1.2 least significant steps, which set the largest
+gap at 0.0721 % at tt and 0.0736 % at ff (16 samples each, mirror alone, schematic). Doubling the
+stack of GAIN2 halved its mismatch, and GAIN3 became a ten-deep stack, 7.4 steps against 8, which
+leaves 0.47 step of overlap.
+
+Fine full scale of 1.33 units left the top of the range short
+-------------------------------------------------------------
+
+With the base at 19 units, GAIN11 at 11 and GAIN7 to GAIN10 at 1, 2, 4 and 7 units, code 4095 gave
+1.512 of the mid code without mismatch, and 1.497 in the worst of 16 samples at tt, ff and ss. A
+stack of two unit cells (half a unit) was added to GAIN10, which lifts the top to 1.517 at the
+least and widens the overlap at that carry. GAIN10 is never on at the mid code, so the stack's
+drift with temperature (1.8 % of half a unit from -40 to 125 C) does not reach the nominal ratio.
+
+Trim bench decks drew different mismatch samples
+------------------------------------------------
+
+The kit draws a device's mismatch when it is instantiated, in the order of the deck. A first
+faster trim bench fed a core deck and a mirror deck that instantiated the blocks in another order
+than the oscillator deck, and in a mismatch sample at tt its oscillator current came out 4.5 %
+away from the one of the previous bench, while the two agreed to 4e-5 without mismatch. Every deck
+now starts with the same gain drivers, core and mirror (an unpowered core where only the mirror is
+wanted), and the fine cells come last in the mirror, so that the mid-code mirror without them keeps
+every other draw. The mirror deck's mid-code output must repeat the core deck's to 1e-5, which a
+misaligned draw fails.
+
+Operating points of core and mirror needed gmin stepping
+--------------------------------------------------------
+
+Each operating point of core and mirror took about 1,700 Newton iterations (1.5 to 2.5 s), because
+direct iteration from the previous solution does not converge on the core: a dc sweep fell back to
+gmin stepping at every point, and with 500 iterations allowed it took 4.5 times longer. Source
+stepping converged in 660 iterations but moved the current by up to 3e-5 from point to point,
+which the VTB fit refuses, and with fewer source steps it failed and fell back to a transient
+operating point 9 % off. The trim bench now keeps gmin stepping, runs the VTB sweep on the mirror
+without its fine cells (about 0.8 s a point), takes the gain legs from one run of the mirror alone,
+and refuses any run whose operating point fell back to a transient one.
+
+Oscillator transient started two periods late
+---------------------------------------------
+
+Started from its operating point, the trim bench's oscillator gave its first edge about 3.1 us in,
+so a 7 us run had only four edges in one mismatch sample at tt. The ramp node is now set to 0 V
+for the operating point (.ic), the first edge comes after one period, and 8 us give five edges down
+to 0.65 MHz.
