@@ -26,6 +26,9 @@ from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_
                         TRIM_LOW_C, TRIM_VDD)
 
 OFFSET_BITS, GAIN_BITS = 8, 12
+# the offset DAC splits its code into coarse units of the string and taps of the fine string
+FINE_BITS = 4
+FINE_NODES = ["fbot"] + [f"f{tap}" for tap in range(1, 1 << FINE_BITS)]
 HOT_C = 125.0
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
@@ -64,7 +67,9 @@ def driver(name, level):
 
 
 def offset_deck(header, netlist):
-    """The DAC alone at mid code, one operating point a temperature, printing every tap and VTB."""
+    """The DAC alone, one operating point a coarse code and temperature, printing VTB and every fine tap.
+
+    The fine code stays at mid code's, so the fine tree adds the same offset at every operating point."""
     lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
              "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
     for bit in range(OFFSET_BITS):
@@ -72,9 +77,13 @@ def offset_deck(header, netlist):
     ports = " ".join(f"ofs{bit}" for bit in range(OFFSET_BITS))
     lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
               "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
-    taps = " ".join(f"v(xdac.tap{tap})" for tap in range(OFFSET_CODES))
+    taps = " ".join(f"v(xdac.{node})" for node in FINE_NODES)
     for temperature in TEMPERATURES:
-        lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}", f"print v(vtb) {taps}"]
+        lines.append(f"option temp={temperature:g}")
+        for coarse in range(OFFSET_CODES >> FINE_BITS):
+            code = coarse << FINE_BITS | OFFSET_MID & (1 << FINE_BITS) - 1
+            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else TRIM_VDD}" for bit in range(FINE_BITS, OFFSET_BITS)]
+            lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -208,32 +217,36 @@ def gain_probes():
 
 
 def offset_voltages(text):
-    """VTB of every code and temperature: the tap voltages, moved by the tree's own offset at mid code.
+    """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
 
-    The switch tree carries no current but leakage, so it adds the same small offset to whichever tap
-    it selects. That offset is read at mid code and applied to every tap."""
-    voltages, temperature, taps = {}, None, {}
-
-    def close():
-        if temperature is None:
-            return
-        if len(taps) != OFFSET_CODES + 1:
-            raise BenchError(f"{len(taps) - 1} taps read at {temperature:g} C")
-        values = np.array([taps[code] for code in range(OFFSET_CODES)])
-        voltages[temperature] = values + taps[-1] - values[OFFSET_MID]
-
+    The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
+    tap it selects. That offset is read at mid code and applied to every tap."""
+    fine_codes, coarse_codes = 1 << FINE_BITS, OFFSET_CODES >> FINE_BITS
+    blocks, key = {}, None
     for line in text.splitlines():
-        if line.startswith("temperature "):
-            close()
-            temperature, taps = float(line.split()[1]), {}
+        found = re.match(r"^temperature (\S+) coarse (\d+)\s*$", line.strip())
+        if found:
+            key = (float(found[1]), int(found[2]))
+            blocks[key] = {}
             continue
-        found = re.match(r"^v\((vtb|xdac\.tap(\d+))\)\s*=\s*(\S+)", line.strip(), re.I)
-        if found and temperature is not None:
-            taps[-1 if found[1].lower() == "vtb" else int(found[2])] = float(found[3])
-    close()
-    missing = [value for value in TEMPERATURES if value not in voltages]
-    if missing:
-        raise BenchError(f"no taps read at {missing}")
+        found = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)", line.strip(), re.I)
+        if found and key is not None:
+            blocks[key][found[1].lower()] = float(found[2])
+
+    voltages = {}
+    names = ["vtb"] + [f"xdac.{node}" for node in FINE_NODES]
+    for temperature in TEMPERATURES:
+        values = np.zeros(OFFSET_CODES)
+        for coarse in range(coarse_codes):
+            block = blocks.get((temperature, coarse))
+            if block is None:
+                raise BenchError(f"no taps read at coarse code {coarse} and {temperature:g} C")
+            missing = [name for name in names if name not in block]
+            if missing:
+                raise BenchError(f"{', '.join(missing)} not read at coarse code {coarse} and {temperature:g} C")
+            values[coarse * fine_codes:(coarse + 1) * fine_codes] = [block[f"xdac.{node}"] for node in FINE_NODES]
+        mid = blocks[(temperature, OFFSET_MID >> FINE_BITS)]
+        voltages[temperature] = values + mid["vtb"] - values[OFFSET_MID]
     for temperature, values in voltages.items():
         if not np.all(np.diff(values) > 0):
             raise BenchError(f"the offset taps are not monotonic at {temperature:g} C")

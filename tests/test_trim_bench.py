@@ -131,12 +131,16 @@ def test_decks_read_the_header_and_netlist():
         assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
 
 
-def tap_listing(temperatures, shift=0.0, taps=256):
+def tap_listing(temperatures, shift=0.0, coarse_codes=16, drop=None):
+    """DAC listing of a string of 0.5 mV steps from 0.38 V, with the fine tree offset by shift."""
     lines = []
     for temperature in temperatures:
-        lines.append(f"temperature {temperature:g}")
-        lines.append(f"v(vtb) = {0.38 + 128 * 0.5e-3 + shift:.9e}")
-        lines += [f"v(xdac.tap{tap}) = {0.38 + tap * 0.5e-3:.9e}" for tap in range(taps)]
+        for coarse in range(coarse_codes):
+            lines.append(f"temperature {temperature:g} coarse {coarse}")
+            lines.append(f"v(vtb) = {0.38 + (coarse * 16) * 0.5e-3 + shift:.9e}")
+            for fine, node in enumerate(trim_bench.FINE_NODES):
+                if node != drop:
+                    lines.append(f"v(xdac.{node}) = {0.38 + (coarse * 16 + fine) * 0.5e-3:.9e}")
     return "\n".join(lines)
 
 
@@ -144,13 +148,30 @@ def test_offset_voltages_carry_the_tree_offset():
     voltages = trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, shift=-2e-4))
     assert voltages[125.0][0] == pytest.approx(0.38 - 2e-4)
     assert voltages[30.0][255] == pytest.approx(0.38 + 255 * 0.5e-3 - 2e-4)
+    assert voltages[30.0][129] - voltages[30.0][128] == pytest.approx(0.5e-3)
 
 
 def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, taps=255))
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, coarse_codes=15))
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, drop="f7"))
     with pytest.raises(BenchError):
         trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]))
+
+
+def test_offset_voltages_that_turn_back_fail():
+    text = tap_listing(trim_bench.TEMPERATURES).replace(f"v(xdac.f3) = {0.38 + 3 * 0.5e-3:.9e}",
+                                                        f"v(xdac.f3) = {0.38 + 1.5 * 0.5e-3:.9e}")
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(text)
+
+
+def test_offset_deck_steps_the_coarse_bits_only():
+    text = trim_bench.offset_deck("/run/header.spice", "/run/cells.spice")
+    assert text.count("\nop\n") == 16 * len(trim_bench.TEMPERATURES)
+    assert "alter vofs0" not in text and "alter vofs7 dc=1.8" in text
+    assert "v(xdac.fbot)" in text and "v(xdac.f15)" in text
 
 
 def sweep(current):
