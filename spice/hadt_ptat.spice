@@ -27,8 +27,9 @@ XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=
 XMNB vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ nmos unit, wide and short so that every tail keeps 50 mV over its saturation voltage
 
 * pmos cascode bias
-XMNP vpc vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
-XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ a quarter of the unit's width at a full unit, w balances the sources at -40 C against the cascodes at 125 C
+XMNP xmnpd vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
+XMNPC vpc VPTAT xmnpd VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ cascode from vptat, because vpc otherwise follows vdd through this sink and with it the drop across every unit source
+XMPB vpc vpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=4 ad=1.044 as=1.044 pd=7.78 ps=7.78 nf=1 $ under a quarter of the unit at a full unit, w balances the sources at -40 C against the replica cascode at 125 C and 1.62 V
 
 * pair 1, pmos, lifts the dac voltage
 * weak inversion with k = 8, so s1 stays under the tail cascode at 1.62 V and the top code
