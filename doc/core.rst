@@ -9,9 +9,13 @@ common-source stage (hadt_cs). Its output current is
 where V_TB comes from the offset DAC and dV_i is the gate-source difference of pair i. Every
 current source of the generator is a cascoded copy of a replica branch, which holds one segment
 of M7 over three times R_S, so the pairs are biased from a fixed share of I_core and the loop
-closes on itself. A 0.8 pF MIM capacitor on the PMOS gate line makes that line the loop's
-dominant pole. At power-up a start-up branch pulls the PMOS gate line and the cascode gates
-low, until the NMOS bias appears and holds its kick node down.
+closes on itself. The tails of the three pairs run in saturation at every code, temperature and
+corner, so V_TB reaches V_PTAT as an offset. The convex term comes from a boost current: an LVT
+diode fed by one unit drives standard NMOS sinks, whose current grows faster than the unit when
+hot, and it is added to both the dense side and the tail of pairs 2 and 3. A 2.9 pF MIM capacitor
+on the PMOS gate line makes that line the loop's dominant pole over the boost mirrors. At
+power-up a start-up branch pulls the PMOS gate line and the cascode gates low, until the NMOS bias
+appears and holds its kick node down.
 
 .. list-table::
    :header-rows: 1
@@ -19,83 +23,170 @@ low, until the NMOS bias appears and holds its kick node down.
    * - Stage
      - Devices
      - Role
+   * - unit source
+     - pfet_01v8_lvt w=16 l=4 under a w=16 l=2 cascode
+     - every PMOS copy of the replica current
    * - pair 1
-     - pfet_01v8_lvt, w=4 l=1, dense side 1, wide side 16, tail two units
-     - lifts V_TB by about 0.16 V, weak inversion
+     - pfet_01v8_lvt w=7 l=1, dense side 2, wide side 16, tail two units
+     - lifts V_TB, weak inversion
    * - pair 2
-     - nfet_01v8_lvt, w=1 l=8, size ratio 2, tail two units
-     - main convex term, dense side in strong inversion
+     - wide side six nfet_01v8_lvt w=10 l=2, dense side two nfet_01v8 w=2.2 l=8, tail two units
+     - main lift and convex term, dense side in strong inversion
    * - pair 3
-     - nfet_01v8, w=0.56 and 0.5, l=8, size ratio 2.24, tail two units
-     - sets the balance of the curvature between tt and the fast corner
+     - wide side two nfet_01v8_lvt w=0.74 l=4, dense side nfet_01v8_lvt w=1.45 l=8, tail two units
+     - balances the lift of pair 2 and trims the curvature
+   * - boost
+     - nfet_01v8_lvt diode w=1.7 l=4 on one unit, nfet_01v8 sinks w=1.9 and w=0.7, l=2
+     - convex term into pairs 2 and 3
    * - M7
-     - three nfet_01v8 w=4 l=2, LVT cascode w=10 l=1
+     - three nfet_01v8 w=4 l=2, LVT cascode w=20 l=2
      - common-source stage near threshold
    * - R_S
-     - four res_high_po w=1 l=70 in series, about 92 kohm
+     - four res_high_po_1p41 l=90 in series, about 85 kohm
      - source degeneration
 
-Curvature
----------
+The sink that feeds the PMOS cascode bias diode is cascoded from V_PTAT. Without that cascode the
+cascode gate line followed VDD through the sink's drain voltage, and the copies with it.
 
-A straight V_num over res_high_po bows by several degrees about its best-fit line, because the
-resistor's own coefficients (+514 ppm/K and +1.22 ppm/K²) bend I_core. The pairs make V_num
-convex to cancel it. The tails of pairs 2 and 3 run in triode, so the wide sides' share of the
-tail current grows with temperature and the pairs' ratio K falls, which adds the convex term.
-The hand model (``make curvature``, module hadtsense.curvature) follows these pairs with EKV
-devices fitted at 27 C and the kit's TC1 and TC2. It gives 1.46 C of bow with res_high_po and
-3.21 C with res_generic_po, while the simulated core reaches 0.34 C, so the model serves only
-to rank the choices and set the starting sizes.
+Results
+-------
 
-Poly type
----------
-
-``make poly-study`` simulates the core at tt from -40 to 125 C in steps of 5 C, with V_TB held at
-0.45 V through 100 kohm, once with R_S and the replica resistor in res_high_po and once with
-res_generic_po segments of the same resistance. With the present core it gave:
+Every figure below is from the schematic, with the offset DAC at mid code unless a source is
+named.
 
 .. list-table::
    :header-rows: 1
 
-   * - R_S
-     - I at -40 C (uA)
-     - I at 27 C (uA)
-     - I at 125 C (uA)
-     - Nonlinearity (C)
-   * - res_high_po
-     - 2.551
-     - 3.573
-     - 5.063
-     - 0.34
-   * - res_generic_po
-     - 2.685
-     - 3.563
-     - 4.721
-     - 2.71
+   * - Figure
+     - Value
+     - Run
+   * - nonlinearity
+     - 0.266 C tt, 0.285 C slow, 0.294 C fast
+     - ``signoff sim signoff/hadtsense.toml core_linearity --corner tt,slow,fast``
+   * - nonlinearity at the crossing corners
+     - 0.788 C ss_cold, 1.841 C ff_hot_low, 1.625 C ss_passives_low, 2.914 C ff_passives_high
+     - ``signoff sim benches/crossings.toml core_linearity --corner NAME``
+   * - loop overshoot
+     - below 1e-4 % at tt, slow and fast
+     - core_loop bench
+   * - start-up error 10 us after the ramp
+     - below 1e-6 % at tt, slow and fast, 1 and 1000 us ramps
+     - core_startup bench
+   * - frequency at 27 C, mid codes
+     - 1.013 MHz, t_f 1.656 ns
+     - oscillation bench at tt
+   * - supply current
+     - 29.5 uA
+     - current bench at tt
+   * - frequency change over 1.62 to 1.98 V
+     - 0.283 C at 27 C, and 0.200 % of f at 125 C read from the three supply runs of the same
+       bench with ``--at temp=125`` (0.266 % before the cascode on the bias sink)
+     - supply bench at tt
+   * - I_core change over 1.62 to 1.98 V at 125 C
+     - 0.135 % tt, 0.172 % ff with low passives (0.210 % and 0.253 % before the cascode on the
+       bias sink)
+     - core with the DAC at mid code and the mirror's input as load, DC sweep of VDD
 
-res_high_po is used. The figures are from the schematic.
+The transient figures were checked on a step four times finer at tt and at the corner with the
+least margin. The core_loop overshoot stayed below 1e-4 % (10 ns and 2.5 ns steps at tt and
+fast), and the core_startup error at slow with a 1 us ramp went from 7.0e-7 % on the 20 ns step
+to 9.6e-7 % on a 5 ns step, against the limits of 10 % and 1 %.
 
-Line and linearity
-------------------
+Curvature across the corners
+----------------------------
 
-With the real offset DAC at mid code and the mirror's input as its load, the core_linearity bench
-gives a nonlinearity of 0.416 C at tt (``signoff sim signoff/hadtsense.toml core_linearity
---corner tt``, schematic). At the default tolerances the bench's 85 C point sits about 700 ppm
-low, and a development run of the same sweep with a tighter reltol gave 0.400 C. The slow and fast corners are judged in CI, and the README's table
-holds the figures of the last CI run. The frequency at mid codes rises by 0.41 %/K at 27 C
-(supply bench at tt, schematic), and its line through the 30 and 110 C points meets zero at -204.65 C (trim bench operating
-points at tt without mismatch, schematic). This intercept is frozen as T_0n. It lies far below
-the plan's -103 C, because the PTAT part of V_num is smaller against the constant part than
-planned. Every error that scales the frequency reads larger by (T - T_0), which at 125 C is
-about 330 K instead of 228 K.
+A straight V_num over res_high_po bows by several degrees about its best-fit line, because the
+resistor's own coefficients (+514 ppm/K and +1.22 ppm/K²) bend I_core. The convex part of V_num
+cancels that bow only at one current density of the pairs and of M7. Both the resistor corner and
+the transistor corner move the balance:
 
-Offset path
------------
+* The resistor corner changes R_S and the replica by about 15 %, and I_core with them, while its
+  relative temperature coefficients stay. The bows of dV_2 and dV_3, whose dense sides are in
+  strong or moderate inversion, grow with the current, so a low resistor makes I_core convex and
+  a high one makes it concave.
+* The fast transistor corner makes dV_1 concave (bow of -1.0 mV at ff against -0.3 mV at tt,
+  both with nominal resistors), and the LVT-to-standard threshold gap that sets the boost
+  current moves with the transistor corner.
 
-The offset code does not work yet. The tails of pairs 2 and 3 in triode carry the curvature,
-and V_TB moves the current mainly through them, so it changes the gain more than the intercept.
-Over all 256 codes T_0 moves by about 2.7 C, against an untrimmed spread from -215.6 to
--194.6 C over the 16 mismatch samples at tt, and the tester's ratio turns inside the range in
-several samples. The design failure note has the cause and a second design, with saturated
-tails and a boost current for the convex term, that works on the core alone. The four trim rows
-stand on the pending list.
+At the sign-off's slow corner (ss with high resistors) and fast corner (ff with low resistors) the
+two effects cancel, which is why those corners hold while the crossings do not. The hand model
+(``make curvature``, module hadtsense.curvature) follows the pairs with EKV devices fitted at
+27 C and the kit's TC1 and TC2, and serves only to rank choices. Attempts to make the balance hold
+at the crossings are listed in the design failures.
+
+Offset DAC
+----------
+
+The DAC (hadt_dac, typed out by tools/gen_dac.py) is a string of two levels. A coarse string of 16
+res_high_po_1p41 units of 4 mV each carries 2 uA between long res_high_po_0p35 end pieces from
+VREF to VSS. Two switch trees on OFS[7:4] connect a fine string of 16 res_high_po_0p35 units of
+50 kohm across the selected coarse unit, and a third tree on OFS[3:0] selects one fine tap for
+VTB. The fine string carries about 5 nA, so it loads the coarse unit by about 0.25 % and the drop
+across the coarse trees stays small against a fine unit. Every path passes the same number of
+switches, so the drop is the same at every coarse code, and the steps at the coarse boundaries
+are at most 1.25 times a fine step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - step
+     - 0.242 to 0.255 mV mean, 0.227 to 0.311 mV between any two codes
+     - operating points of all 256 codes at -40, 27 and 125 C, tt, ss with high and ff with low
+       or nominal resistors
+   * - mid code
+     - 0.4954 V at tt and 27 C with 1 kohm in series with VREF
+     - as above
+   * - leakage residue at 125 C
+     - 0.06 to 0.10 mV at tt, ff with low or nominal and ss with high resistors (0.49 to 0.60 mV
+       with the previous 256-tap string at tt and ff)
+     - departure of the mid code at 125 C from the line through -40 and 27 C
+   * - reading change a code
+     - 0.206 to 0.239 C
+     - trim bench at tt, slow and fast, 4 mismatch samples each
+   * - untrimmed offset code
+     - 107 to 208 at tt, 131 to 223 at slow, 141 to 264 at fast
+     - as above
+
+One code moves T_0 by about 0.16 C, and the reading by at most 0.24 C. The 256 codes cover about
+41 C of T_0, but the mismatch samples spread T_0 at mid code over -208.8 to -194.1 C at tt alone
+and the slow and fast corners sit 20 to 35 codes above tt, so one fast sample needs code 264 and
+the offset range is missed. The trim bench reads the DAC as 16 operating points a temperature, one
+for each coarse code, and the oscillation bench ran in 87 CPU seconds against 191 with the
+256-tap string (13 us transient at tt).
+
+Nominal line
+------------
+
+The tester's nominal line uses two constants frozen in hadtsense/constants.py from this core at tt,
+mid codes and without mismatch (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constant
+     - Value
+     - Run
+   * - t_fn
+     - 1.66 ns
+     - t_f_ns of the oscillation bench at tt (1.6557 ns)
+   * - T_0n
+     - -205.66 C
+     - t0_mid_codes_c of the trim bench at tt with ``--samples 0``, after t_fn was frozen
+
+T_0n lies far below the plan's -103 C, because the PTAT part of V_num is small against the
+constant part. Every error that scales the frequency reads larger by (T - T_0), which at 125 C
+is about 331 K instead of 228 K. Raising the slope toward a T_0 near -103 C would need about
+twice the PTAT voltage at the same I_core: a larger pair ratio in pair 1 or a fourth pair, with
+R_S and the current density of M7 chosen again, the curvature balance found again, and the DAC
+step halved in volts to keep the same step in degrees. That redesign has not been started.
+
+Poly type
+---------
+
+``make poly-study`` simulates the core at tt from -40 to 125 C with V_TB held through 100 kohm,
+once with R_S and the replica resistor in res_high_po and once with res_generic_po segments of the
+same resistance. With the first core (triode tails, schematic) res_high_po gave 0.34 C and
+res_generic_po 2.71 C, so res_high_po is used. The study has not been run on the present core.

@@ -79,6 +79,14 @@ Every segment is now the same (w=2 l=2.4). At 0.25 uA of string current the tree
 pulled the string down 2.7 mV at 125 C, so the current was raised to 0.85 uA, which leaves 0.84 mV
 (1.7 steps) at 125 C and tt. That residue is still open.
 
+With the saturated-tail core the string had 256 taps of 0.28 mV at 0.9 uA and a tree of 510
+switches. Its leakage residue, the departure of the mid code at 125 C from the line through -40
+and 27 C, was 0.49 to 0.60 mV at tt and ff, and its resistors and switches took more than half
+the CPU time of every whole-circuit transient. The string now has two levels: 16 coarse units at
+2 uA and a fine string of 16 units of 50 kohm across the selected unit, with 90 switches in
+three trees. The residue is 0.06 to 0.10 mV at tt, ff and ss, and the oscillation bench at tt
+takes 87 CPU seconds instead of 191 (schematic).
+
 Large time steps broke the oscillator
 -------------------------------------
 
@@ -131,10 +139,9 @@ points and the core benches (schematic) V_TB reaches V_PTAT with a gain of 1.13 
 rises strictly with the code at tt, slow and fast, one code moves T_0 by about 0.31 C, and the
 core_linearity bench gives 0.350, 0.439 and 0.489 C at tt, slow and fast. Saturated pairs alone,
 without the boost, could not reach the curvature needed at a T_0 near -205 C. This design is not
-in the circuit yet, because the whole-circuit benches (oscillation, supply, startup, trim) have
-not been run on it. Its open points are the M7 cascode bias source, which drops out at the highest
-code, 125 C and 1.62 V, a replica cascode 34 mV short of saturation at fast, 125 C, and a T_0
-shift of 0.31 C a code, close to the 0.3 C step limit. The four trim rows stand on the pending list until it is.
+in the circuit now. The M7 cascode bias source, which dropped out at the highest code, 125 C and
+1.62 V, lost its own cascode, and the replica cascode keeps 8 mV over its saturation voltage at
+ff, 125 C and 1.62 V at either end of the DAC range (operating points, schematic).
 
 Runt pulses on the output
 -------------------------
@@ -257,3 +264,57 @@ Started from its operating point, the trim bench's oscillator gave its first edg
 so a 7 us run had only four edges in one mismatch sample at tt. The ramp node is now set to 0 V
 for the operating point (.ic), the first edge comes after one period, and 8 us give five edges down
 to 0.65 MHz.
+
+Core current followed the supply
+--------------------------------
+
+I_core rose by 0.21 % over 1.62 to 1.98 V at 125 C and tt (0.25 % at ff with low resistors),
+against a supply term of at most 0.18 % of f at 125 C that the trim budget allows. The sink
+that feeds the PMOS cascode bias diode had its drain on that diode, so the cascode gate line,
+and with it the drop across every unit source, followed VDD. The sink now has an LVT cascode from
+V_PTAT, and the bias diode narrowed from w=4 to w=3.6 to give the unit sources back their
+headroom at -40 C. I_core then moves by 0.135 % at tt and 0.172 % at ff with low resistors (DC
+sweep of the core with the DAC and the mirror's input, schematic), and the frequency by 0.200 %
+at 125 C and tt (supply bench, schematic), still above the budget's 0.18 %. Longer unit sources
+(w=32 l=8) took the core to 0.116 % but bent I_core at ff and 125 C to 0.67 C, and longer
+cascodes made it worse.
+
+Curvature balance held only at the sign-off corners
+---------------------------------------------------
+
+The nonlinearity of the saturated-tail core is met at tt, slow and fast, but at the crossing
+corners it reached 0.79 C (ss_cold), 1.84 C (ff_hot_low), 1.63 C (ss_passives_low) and 2.91 C
+(ff_passives_high) with the final core (core_linearity bench, schematic), against 0.5 C. A
+low resistor raises I_core and the bows of pairs 2 and 3, whose dense sides are in strong or
+moderate inversion, and the ff transistors make pair 1 concave. The slow corner (ss, high
+resistors) and the fast corner (ff, low resistors) pair the two effects so that they cancel.
+The attempts, each from core-alone DC sweeps with V_TB from a source at nine combinations of
+transistor and resistor corner (schematic):
+
+#. The pair-2 dense side was widened from w=2.2 to 4.4 to move it toward moderate inversion,
+   with R_S set again for the same I_core and the boost sinks swept from w=1.9 to 3.4. The
+   worst combination improved from 2.77 to 2.61 C (ff, high resistors), while the fast corner
+   went from 0.33 to 0.48 C or more.
+#. The pair-1 devices were widened from w=7 to 14 and narrowed to 3.5 to change its inversion
+   level. The bow of dV_1 at ff moved from -1.03 mV to -1.61 and -0.94 mV, and the spread
+   between ss and ff stayed about 1 mV. Removing the pair-1 junctions changed nothing, so
+   leakage is not the cause.
+#. The two-level offset DAC, with less leakage at 125 C, together with the cascode on the bias
+   sink and the narrower bias diode, changed the crossings from 0.60, 2.17, 1.49 and 3.25 C to
+   the figures above (core_linearity bench).
+
+The balance needs a convex term whose size follows I_core's current density and the transistor
+corner as the pairs' bows do, for example dense sides in weak inversion with the boost ratio as
+the only convex term. The limit stays pending at the crossings with 2.91 C as the best figure.
+
+Offset range narrower than the mismatch spread
+----------------------------------------------
+
+The 0.28 mV string moved the reading by 0.21 C a code at tt, and a reviewer's run with a 0.5 mV
+step read 0.36 to 0.39 C. The step was set to 0.25 mV, which gives 0.206 to 0.239 C a code at
+tt, slow and fast (trim bench, 4 mismatch samples a corner, schematic). The 256 codes then
+cover about 41 C of T_0, while the mismatch samples spread T_0 at mid code over -208.8 to
+-194.1 C at tt, and the slow and fast corners need codes 20 to 35 above tt. The untrimmed codes
+ran from 107 to 264, so one fast sample lies 8.8 codes beyond the range and the offset range is
+missed. A larger step would break the 0.25 C aim, so the spread itself has to shrink: larger
+pair and boost devices for less offset, or a higher slope, which shrinks every spread in degrees.

@@ -1,9 +1,9 @@
-"""Nominal line of the trimmed part, frozen from the first typical circuit at mid codes."""
+"""Nominal line of the trimmed part, frozen from the saturated-tail core at tt and mid codes."""
 
 F_27 = 1.000e6
 # intercept at mid codes from the trim bench's operating points and t_f_ns of the oscillation bench, tt without mismatch (schematic)
-T_0N = -204.65
-T_FN = 2.33e-9
+T_0N = -205.66
+T_FN = 1.66e-9
 
 OFFSET_CODES = 256
 OFFSET_MID = 128
