@@ -73,8 +73,8 @@ named.
      - below 1e-6 % at tt, slow and fast, 1 and 1000 us ramps
      - core_startup bench
    * - frequency at 27 C, mid codes
-     - 1.013 MHz, t_f 1.656 ns
-     - oscillation bench at tt
+     - 1.013 MHz tt, 0.737 MHz slow, 1.451 MHz fast, t_f 1.656 ns at tt
+     - oscillation bench
    * - supply current
      - 29.5 uA
      - current bench at tt
@@ -144,16 +144,21 @@ are at most 1.25 times a fine step.
        with the previous 256-tap string at tt and ff)
      - departure of the mid code at 125 C from the line through -40 and 27 C
    * - reading change a code
-     - 0.206 to 0.239 C
-     - trim bench at tt, slow and fast, 4 mismatch samples each
+     - 0.218 to 0.231 C tt, 0.230 to 0.241 C slow, 0.202 to 0.218 C fast
+     - trim bench at tt, slow and fast, 16 mismatch samples each
    * - untrimmed offset code
-     - 107 to 208 at tt, 131 to 223 at slow, 141 to 264 at fast
+     - 65 to 208 at tt, 88 to 223 at slow, 91 to 264 at fast
+     - as above
+   * - T_0 at mid code
+     - -215.3 to -194.1 C tt, -212.4 to -190.0 C slow, -210.5 to -189.9 C fast
      - as above
 
 One code moves T_0 by about 0.16 C, and the reading by at most 0.24 C. The 256 codes cover about
-41 C of T_0, but the mismatch samples spread T_0 at mid code over -208.8 to -194.1 C at tt alone
-and the slow and fast corners sit 20 to 35 codes above tt, so one fast sample needs code 264 and
-the offset range is missed. The trim bench reads the DAC as 16 operating points a temperature, one
+41 C of T_0, while the mismatch samples spread T_0 at mid code over about 21 C at each corner.
+The nominal part at tt needs code 128 by the definition of T_0n, and the samples of the slow and
+fast corners sit higher, so the untrimmed codes run from 65 to 264 and one fast sample lies 8.8
+codes beyond the range. Their span of 200 codes would fit with 28 codes to spare at either end,
+but the string cannot be moved against the nominal part, because T_0n moves with it. The trim bench reads the DAC as 16 operating points a temperature, one
 for each coarse code, and the oscillation bench ran in 87 CPU seconds against 191 with the
 256-tap string (13 us transient at tt).
 

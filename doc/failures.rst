@@ -311,10 +311,21 @@ Offset range narrower than the mismatch spread
 ----------------------------------------------
 
 The 0.28 mV string moved the reading by 0.21 C a code at tt, and a reviewer's run with a 0.5 mV
-step read 0.36 to 0.39 C. The step was set to 0.25 mV, which gives 0.206 to 0.239 C a code at
-tt, slow and fast (trim bench, 4 mismatch samples a corner, schematic). The 256 codes then
-cover about 41 C of T_0, while the mismatch samples spread T_0 at mid code over -208.8 to
--194.1 C at tt, and the slow and fast corners need codes 20 to 35 above tt. The untrimmed codes
-ran from 107 to 264, so one fast sample lies 8.8 codes beyond the range and the offset range is
-missed. A larger step would break the 0.25 C aim, so the spread itself has to shrink: larger
+step read 0.36 to 0.39 C. The step was set to 0.25 mV, which gives 0.202 to 0.241 C a code at
+tt, slow and fast (trim bench, 16 mismatch samples a corner, schematic). The 256 codes then
+cover about 41 C of T_0, while the mismatch samples spread T_0 at mid code over about 21 C at
+each corner, and the slow and fast samples sit higher than those of tt. The untrimmed codes
+ran from 65 to 264, so one fast sample lies 8.8 codes beyond the range and the offset range is
+missed. The nominal part at tt needs code 128 whatever the string's centre, because T_0n is
+frozen from it at mid code. A larger step would break the 0.25 C aim, so the spread itself has to shrink: larger
 pair and boost devices for less offset, or a higher slope, which shrinks every spread in degrees.
+
+Fast corner beyond the gain range
+---------------------------------
+
+The saturated-tail core runs the fast corner at 1.451 MHz at 27 C against 1.358 MHz with the
+first core (oscillation bench, schematic). In the trim bench at the fast corner (16 mismatch
+samples, schematic) one sample reached 1.543 MHz at 30 C and needed a gain ratio of 0.628, below
+the mirror's lowest ratio of 0.630, so gain_range is missed by 25.8 LSB there. The core's current
+at ff with low resistors is 1.28 times that at tt, and either that spread or the lower end of the
+gain range has to give.

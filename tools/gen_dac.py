@@ -103,7 +103,7 @@ def build():
     lines += chain("BOT", "c0", "VSS", bottom, END_MODEL)
     lines.append("")
 
-    # the fine string carries only about 1/1000 of the string current, so it barely loads the coarse
+    # the fine string carries about 1/400 of the string current, so it barely loads the coarse
     # unit it spans, and the drop across the coarse switches stays a small part of a fine unit
     lines.append(f"* fine string across the selected coarse unit, {fine_units} units of {FINE_OHMS / 1e3:g} kohm")
     fine_length = length_for(FINE_MODEL, FINE_OHMS)
