@@ -25,7 +25,7 @@ from . import measure, trim
 from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_0N, T_FN, TRIM_HIGH_C,
                         TRIM_LOW_C, TRIM_VDD)
 
-OFFSET_BITS, GAIN_BITS = 8, 12
+GAIN_BITS = 12
 HOT_C = 125.0
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
@@ -63,16 +63,40 @@ def driver(name, level):
             f"xn{name} {name} {name}_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58"]
 
 
-def offset_deck(header, netlist):
+def dac_taps(netlist_text):
+    """Code bits and tap nodes of hadt_dac, as its netlist has them.
+
+    The tap of code N is the string node tapN, and the DAC must have one for every code of its bits,
+    as many as the tester's arithmetic counts."""
+    found = re.search(r"(?ms)^\.subckt hadt_dac\s+(.*?)$(.*?)^\.ends", netlist_text)
+    if not found:
+        raise BenchError("no hadt_dac in the netlist")
+    bits = sorted(int(pin[3:]) for pin in found[1].split() if re.fullmatch(r"OFS\d+", pin, re.I))
+    if not bits or bits != list(range(len(bits))):
+        raise BenchError(f"offset pins OFS{bits} are not a run of bits from 0")
+    taps = set()
+    for line in found[2].splitlines():
+        if line.strip()[:1] in ("", "*"):
+            continue
+        taps.update(int(word[3:]) for word in line.split("$")[0].split()[1:] if re.fullmatch(r"tap\d+", word, re.I))
+    codes = 2 ** len(bits)
+    if taps != set(range(codes)):
+        raise BenchError(f"hadt_dac has {len(taps)} tap nodes against {codes} codes, or a gap in them")
+    if codes != OFFSET_CODES:
+        raise BenchError(f"hadt_dac has {codes} codes against {OFFSET_CODES} in the tester's arithmetic")
+    return len(bits), codes
+
+
+def offset_deck(header, netlist, bits, codes):
     """The DAC alone at mid code, one operating point a temperature, printing every tap and VTB."""
     lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
              "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
-    for bit in range(OFFSET_BITS):
+    for bit in range(bits):
         lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else TRIM_VDD)
-    ports = " ".join(f"ofs{bit}" for bit in range(OFFSET_BITS))
+    ports = " ".join(f"ofs{bit}" for bit in range(bits))
     lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
               "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
-    taps = " ".join(f"v(xdac.tap{tap})" for tap in range(OFFSET_CODES))
+    taps = " ".join(f"v(xdac.tap{tap})" for tap in range(codes))
     for temperature in TEMPERATURES:
         lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}", f"print v(vtb) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
@@ -140,7 +164,8 @@ def core_deck(header, netlist, mirror, sweeps):
     gates, and its comparator, poised at its threshold, slows every operating point."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
     lines = ["core and mirror over vtb", f".include {header}", f".include {netlist}", mirror,
-             f"vsupply vdd 0 {TRIM_VDD}", "vtbsource vtb 0 0.45", f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
+             f"vsupply vdd 0 {TRIM_VDD}", f"vtbsource vtb 0 {np.median(sweeps[TEMPERATURES[0]]):.7f}",
+             f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
              "xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
              f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
     control = []
@@ -207,7 +232,7 @@ def gain_probes():
     return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
-def offset_voltages(text):
+def offset_voltages(text, codes=OFFSET_CODES):
     """VTB of every code and temperature: the tap voltages, moved by the tree's own offset at mid code.
 
     The switch tree carries no current but leakage, so it adds the same small offset to whichever tap
@@ -217,9 +242,9 @@ def offset_voltages(text):
     def close():
         if temperature is None:
             return
-        if len(taps) != OFFSET_CODES + 1:
-            raise BenchError(f"{len(taps) - 1} taps read at {temperature:g} C")
-        values = np.array([taps[code] for code in range(OFFSET_CODES)])
+        if sorted(taps) != list(range(-1, codes)):
+            raise BenchError(f"{len(taps) - 1} taps read at {temperature:g} C against {codes} codes")
+        values = np.array([taps[code] for code in range(codes)])
         voltages[temperature] = values + taps[-1] - values[OFFSET_MID]
 
     for line in text.splitlines():
@@ -314,6 +339,16 @@ def point_value(points, key, positive=True):
     return points[key]
 
 
+def gap_reading(gap_pct, frequency):
+    """Change of the reading through the nominal line for a relative gain gap at this frequency.
+
+    The charge time, not the period, scales with the gain, so the fixed delay takes its share off."""
+    gap_pct, frequency = float(gap_pct), float(frequency)
+    if not (gap_pct >= 0 and 0 < frequency < 1 / T_FN):
+        raise BenchError(f"no reading step for a gap of {gap_pct:g} % at {frequency:g} Hz")
+    return (27.0 - T_0N) / F_27 * frequency * gap_pct / 100 * (1 - T_FN * frequency)
+
+
 def gain_figures(points, mid_code=None):
     """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
 
@@ -340,8 +375,10 @@ def gain_figures(points, mid_code=None):
     # off legs at code 0 and the hot end, as leakage of their switches into the ramp node
     hot = point_value(points, ("gain", HOT_C, OFFSET_MID, 0))
     leak = sum(abs(point_value(points, ("leg", HOT_C, 0, bit), positive=False)) for bit in range(GAIN_BITS))
-    values = {"gain_gap_pct": 100 * trim.largest_gap(relative), "gain_low": float(relative.min()),
-              "gain_high": float(relative.max()), "gain_leak_pct": 100 * leak / hot}
+    gap = 100 * trim.largest_gap(relative)
+    # a trimmed part runs on the nominal line, so its hot frequency is the line's at 125 C
+    values = {"gain_gap_pct": gap, "gain_gap_c": gap_reading(gap, trim.nominal_frequency(HOT_C)),
+              "gain_low": float(relative.min()), "gain_high": float(relative.max()), "gain_leak_pct": 100 * leak / hot}
     return relative, values
 
 
@@ -381,7 +418,7 @@ def figures(by_code, points, frequency):
         readings = trim.reading(to_frequency(scale * by_code[temperature]))
         offset_step = max(offset_step, float(np.max(np.abs(np.diff(readings)))))
     hot = to_frequency(scale * by_code[HOT_C][chosen])
-    gain_step = (27.0 - T_0N) / F_27 * hot * values["gain_gap_pct"] / 100 * (1 - T_FN * hot)
+    gain_step = gap_reading(values["gain_gap_pct"], hot)
 
     return {
         "offset_margin_lsb": offset_margin, "gain_margin_lsb": gain_margin,
@@ -425,7 +462,8 @@ def main():
     try:
         step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else TRAN[0]
         cells = Path(netlist).read_text()
-        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist)))
+        bits, codes = dac_taps(cells)
+        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist, bits, codes)), codes)
         points = read_points(run(folder, "core", core_deck(header, netlist, mid_code_mirror(cells), sweep_voltages(voltages))))
         by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
                    for temperature in TEMPERATURES}

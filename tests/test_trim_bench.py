@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -124,7 +126,7 @@ def test_decks_read_the_header_and_netlist():
     sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
     cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
     switches = {bit: f"xmout_{bit}" for bit in range(12)}
-    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice"),
+    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 256),
                  trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps),
                  trim_bench.mirror_deck("/run/header.spice", "/run/cells.spice", switches, cores),
                  trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
@@ -151,6 +153,49 @@ def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
         trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, taps=255))
     with pytest.raises(BenchError):
         trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]))
+
+
+def test_offset_voltages_read_as_many_taps_as_the_dac_has():
+    listing = tap_listing(trim_bench.TEMPERATURES, taps=256)
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(listing, codes=128)
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(listing, codes=512)
+    with pytest.raises(BenchError):
+        trim_bench.offset_voltages(listing.replace("v(xdac.tap17) =", "v(xdac.tap300) ="))
+
+
+def dac(bits=8, taps=None, comment="* tap999 is not a node"):
+    """A DAC netlist in the form of tools/gen_dac.py: a string of taps and a switch tree."""
+    taps = range(2**bits) if taps is None else taps
+    pins = " ".join(f"OFS{bit}" for bit in range(bits))
+    lines = ["* hadt_dac", f".subckt hadt_dac VDD VSS VREF {pins} VTB", comment,
+             "XRTOP0 VREF top1 VSS sky130_fd_pr__res_high_po_0p35 l=40.00"]
+    lines += [f"XRU{tap} tap{tap} tap{tap - 1} VSS sky130_fd_pr__res_high_po_5p73 l=4.20" for tap in taps if tap]
+    lines += [f"XMS0_{tap} sel1_{tap // 2} OFS0 tap{tap} VSS {NFET} $ tap{tap + 1000} in a comment" for tap in taps]
+    return "\n".join(lines + [".ends hadt_dac", ".subckt hadt_other A tap900", ".ends hadt_other", ""])
+
+
+def test_dac_taps_come_from_the_netlist():
+    assert trim_bench.dac_taps(dac()) == (8, 256)
+    assert trim_bench.dac_taps(Path("spice/hadt_dac.spice").read_text()) == (8, 256)
+
+
+def test_dac_with_a_missing_tap_or_another_code_count_fails():
+    for netlist in (dac().replace(" tap77 ", " mid77 "), dac(taps=range(257)), dac(bits=7),
+                    dac(bits=9), dac().replace("OFS3 ", "OFS9 ", 1), "* no dac\n"):
+        with pytest.raises(BenchError):
+            trim_bench.dac_taps(netlist)
+
+
+def test_offset_deck_prints_every_tap_and_drives_the_mid_code():
+    text = trim_bench.offset_deck("h", "n", 8, 256)
+    printed = [line for line in text.splitlines() if line.startswith("print v(vtb)")]
+    assert len(printed) == len(trim_bench.TEMPERATURES)
+    assert all(line.split()[-1] == "v(xdac.tap255)" and len(line.split()) == 258 for line in printed)
+    levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("vofs")}
+    assert levels["vofs7"] == 0 and all(levels[f"vofs{bit}"] > 0 for bit in range(7))
+    assert "vofs8" not in levels
 
 
 def sweep(current):
@@ -263,6 +308,36 @@ def test_gain_gap_finds_a_short_carry(bit):
     _, values = trim_bench.gain_figures(points)
     below = 30e-7 + sum(legs[:bit])
     assert values["gain_gap_pct"] == pytest.approx(100 * 4 * legs[0] / below, rel=1e-6)
+
+
+def test_gain_gap_as_a_reading_at_the_nominal_hot_frequency():
+    hot = F_27 * (125.0 - T_0N) / (27.0 - T_0N)
+    # 0.1 % of charge time at 1.4231 MHz, less the fixed delay's 0.33 % of the period
+    assert trim_bench.gap_reading(0.1, hot) == pytest.approx(0.32857, abs=2e-5)
+    assert trim_bench.gap_reading(0.2, hot) == pytest.approx(2 * trim_bench.gap_reading(0.1, hot))
+    points = gain_points(3e-6)
+    _, values = trim_bench.gain_figures(points)
+    assert values["gain_gap_c"] == pytest.approx(trim_bench.gap_reading(values["gain_gap_pct"], hot), rel=1e-12)
+
+
+def test_gain_gap_reading_refuses_garbled_input():
+    for gap, frequency in ((-0.1, 1.4e6), (float("nan"), 1.4e6), (0.1, 0.0), (0.1, -1.4e6), (0.1, float("nan")),
+                           (0.1, 1 / T_FN)):
+        with pytest.raises(BenchError):
+            trim_bench.gap_reading(gap, frequency)
+
+
+def test_trimmed_gain_step_follows_the_gap_reading():
+    by_code, points, frequency = part()
+    values = trim_bench.figures(by_code, points, frequency)
+    assert values["gain_step_c"] == pytest.approx(values["gain_gap_c"], rel=2e-3)
+
+
+def test_core_deck_starts_inside_the_sweep():
+    sweeps = {temperature: SWEEP + 0.1 for temperature in trim_bench.TEMPERATURES}
+    text = trim_bench.core_deck("h", "n", "", sweeps)
+    start = float(next(line for line in text.splitlines() if line.startswith("vtbsource")).split()[-1])
+    assert start == pytest.approx(0.55)
 
 
 def test_gain_leak_is_the_off_switch_currents_against_the_hot_output():
