@@ -333,6 +333,13 @@ def test_trimmed_gain_step_follows_the_gap_reading():
     assert values["gain_step_c"] == pytest.approx(values["gain_gap_c"], rel=2e-3)
 
 
+def test_core_deck_tightens_reltol_before_the_first_point():
+    sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
+    control = trim_bench.core_deck("h", "n", "", sweeps).split(".control\n")[1].splitlines()
+    assert control[0] == "option reltol=0.0001"
+    assert control.index("op") > 0 and sum(line == "op" for line in control) == 4 * len(SWEEP)
+
+
 def test_core_deck_starts_inside_the_sweep():
     sweeps = {temperature: SWEEP + 0.1 for temperature in trim_bench.TEMPERATURES}
     text = trim_bench.core_deck("h", "n", "", sweeps)
