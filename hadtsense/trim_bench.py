@@ -37,6 +37,7 @@ FIT_DEGREE = 6
 # 2 ppm is 0.0005 C at 125 C
 FIT_TOLERANCE = 2e-6
 SWEEP_RELTOL = 1e-4
+MIRROR_ITERATIONS = 400
 # the charge per period only has to hold a gain code to a few codes, so five periods are enough;
 # the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
 TRAN = (10e-9, 8e-6)
@@ -193,7 +194,9 @@ def mirror_deck(header, netlist, switches, cores):
     lines = ["mirror over gain codes", f".include {header}", f".include {netlist}",
              f"vsupply vdd 0 {TRIM_VDD}", "isource iin 0 1u", f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
              "xcore 0 0 0 0 hadt_core", f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror"]
-    control = []
+    # with the default 100 iterations most points at the slow and fast corners fell back to gmin
+    # stepping, 29 s against 2.4 s for the deck, and both ways agreed to 1e-5 of the smallest leg
+    control = [f"option itl1={MIRROR_ITERATIONS}"]
 
     def point(temperature, gain, legs=False):
         control.extend(f"alter vgain{bit} dc={0 if gain >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS))

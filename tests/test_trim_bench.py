@@ -340,6 +340,13 @@ def test_core_deck_tightens_reltol_before_the_first_point():
     assert control.index("op") > 0 and sum(line == "op" for line in control) == 4 * len(SWEEP)
 
 
+def test_mirror_deck_allows_more_iterations_before_the_first_point():
+    cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
+    switches = {bit: f"xmout_{bit}" for bit in range(12)}
+    control = trim_bench.mirror_deck("h", "n", switches, cores).split(".control\n")[1].splitlines()
+    assert control[0] == "option itl1=400" and control.index("op") > 0
+
+
 def test_core_deck_starts_inside_the_sweep():
     sweeps = {temperature: SWEEP + 0.1 for temperature in trim_bench.TEMPERATURES}
     text = trim_bench.core_deck("h", "n", "", sweeps)
