@@ -117,3 +117,96 @@ fast corner ran for over 20 minutes. Even on idle cores the run needs 42 minutes
 would need well over 2 hours on 2, which misses the 30-minute aim. The trim bench's operating points and
 the length of the start-up transients are the places to cut, and the aim stands on the pending list
 until a run meets it.
+
+Trim bench
+----------
+
+A sample of the trim bench runs four ngspice decks at 1.8 V: the offset DAC alone (four operating
+points), core and mid-code mirror over VTB (36 operating points), the whole mirror over gain codes
+(seven operating points) and one 8 us transient of core, mirror and oscillator at mid codes on a
+10 ns step limit. The decks of one sample were rerun alone under ``/usr/bin/time`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s at tt
+     - CPU s at slow
+     - CPU s at fast
+   * - offset DAC
+     - DECK_OFFSET
+   * - core over VTB
+     - DECK_CORE
+   * - mirror over gain codes
+     - DECK_MIRROR
+   * - oscillator transient
+     - DECK_OSC
+
+The whole runs of 16 samples (``signoff sim signoff/hadtsense.toml trim --corner CORNER -j 2
+--samples 16``, schematic) took the user CPU time below, which includes signoff's own share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench state
+     - Corner
+     - CPU s for 16 samples
+     - CPU s a sample
+   * - default Newton limits
+     - tt
+     - 806
+     - 50
+   * - default Newton limits
+     - slow
+     - 1000
+     - 62
+   * - default Newton limits
+     - fast
+     - 829
+     - 52
+   * - reltol 1e-4 on the VTB sweep
+     - tt
+     - 820
+     - 51
+   * - and 400 iterations in the mirror deck
+     - slow
+     - 796
+     - 50
+   * - and 400 iterations in the mirror deck
+     - fast
+     - FAST_CPU
+     - FAST_SAMPLE
+
+The 48 samples of a CI run therefore need about TOTAL_CPU CPU s, against about 240 s a sample
+(11,500 s) in the first measured CI run. The longest single simulation is the core deck, at about
+LONGEST CPU s.
+
+The transient gives only the charge per period Q, which turns currents into frequencies. The offset
+ratio does not depend on Q, because Q cancels in the ratio of charge times, and neither does the gain
+step, because the trimmed part's hot frequency is set by the gain that it needs. The needed gain
+ratio moves with Q. The transient was run again at tt on a step four times finer
+(``--samples 2 --at tstep=2.5n``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - freq_30c_mhz on 10 ns
+     - freq_30c_mhz on 2.5 ns
+     - Change
+     - CPU s of the transient (10 ns, 2.5 ns)
+   * - 1
+     - 1.01684
+     - 1.01685
+     - 1e-5
+     - 18.0, 29.7
+   * - 2
+     - 1.06162
+     - 1.06164
+     - 2e-5
+     - not timed
+
+A change of 2e-5 in Q moves the needed gain ratio by 2e-5, about 0.05 of the finest gain step at
+mid code (4.1e-4 of the output), so gain_margin_lsb moves by about 0.05 of a code. That is under a
+tenth of the margin for any part that keeps more than half a code to the end of the range, and the
+10 ns step is kept.

@@ -257,3 +257,23 @@ Started from its operating point, the trim bench's oscillator gave its first edg
 so a 7 us run had only four edges in one mismatch sample at tt. The ramp node is now set to 0 V
 for the operating point (.ic), the first edge comes after one period, and 8 us give five edges down
 to 0.65 MHz.
+
+VTB sweep refused a loosely converged operating point
+-----------------------------------------------------
+
+In the first 16-sample runs of the trim bench (schematic, tt and fast), one sample at each corner was
+refused because the polynomial through the 125 C VTB sweep missed a point by 2.3 and 5.3 ppm, against
+the 2 ppm that the fit allows. A sweep of 25 points on the tt sample showed a single operating point
+4.6 ppm off an otherwise smooth oscillator current. Newton iteration had stopped within the default
+reltol of 1e-3. The core deck now sets reltol to 1e-4, which brings the misfit of both samples at
+125 C under 1.3e-9 and costs no more CPU time.
+
+Mirror operating points fell back to gmin stepping
+--------------------------------------------------
+
+At the slow and fast corners most of the seven operating points of the trim bench's mirror deck ran
+out of the default 100 Newton iterations and fell back to dynamic gmin stepping, so the deck took
+29.3 CPU s against 2.0 s at tt and a slow sample cost 62.5 CPU s. With 400 iterations allowed every
+point converges directly in 2.4 s, and the currents agree with the gmin-stepped ones to 1e-5 of the
+smallest leg (slow, sample 1). The gain figures of all 16 slow samples moved by 1.2e-5 of their value at most.
+

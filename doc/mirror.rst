@@ -105,7 +105,11 @@ Results
 -------
 
 All figures are from the schematic at 1.8 V and 110 C. The gap is read as the change of the reading
-at 125 C through the nominal line, 0.329 C for each 0.1 % at f(125 C) = 1.423 MHz.
+at 125 C through the nominal line, 0.329 C for each 0.1 % at f(125 C) = 1.423 MHz. The trim bench
+prints this reading as gain_gap_c, together with gain_gap_pct, gain_low and gain_high, before its
+offset search. On the present core the tester rejects every sample on its offset ratio, so the
+gain_step and gain_range rows themselves give no value, and the rows below are read from those
+figures. The gap must stay under 0.3 C and the range must reach from 0.65 or less to 1.5 or more.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +119,21 @@ at 125 C through the nominal line, 0.329 C for each 0.1 % at f(125 C) = 1.423 MH
      - Largest gap (% of I_osc)
      - As a reading (C)
      - Range (of mid code)
+   * - trim bench, 16 samples
+     - tt
+     - 0.0628 to 0.0659
+     - 0.206 to 0.216
+     - 0.629 to 0.636, 1.510 to 1.539
+   * - trim bench, 16 samples
+     - slow
+     - 0.0638 to 0.0671
+     - 0.210 to 0.221
+     - 0.629 to 0.636, 1.509 to 1.541
+   * - trim bench, 16 samples
+     - fast
+     - 0.0613 to 0.0645
+     - 0.201 to 0.212
+     - 0.630 to 0.636, 1.511 to 1.537
    * - trim bench, no mismatch
      - tt
      - 0.0645
@@ -136,5 +155,19 @@ at 125 C through the nominal line, 0.329 C for each 0.1 % at f(125 C) = 1.423 MH
      - 0.209 to 0.221
      - 0.628 to 0.644, 1.517 to 1.542
 
+The trim bench rows are ``signoff sim signoff/hadtsense.toml trim --corner CORNER --samples 16``,
+in which each sample's mirror is fed with that sample's core current at 110 C. The worst gap,
+0.221 C at slow, leaves 0.079 C to the limit. The top of the range is the tighter end: sample 15
+reaches 1.509 to 1.511 of the mid code at every corner, 0.6 % above 1.5, because its GAIN7 to
+GAIN10 groups carry 14.0 units together against 14.47 nominal (tt, from the legs of that sample).
+Fast sample 7 is the one part that the tester's offset search accepted (its offset code lies 59 codes
+beyond the range), and its rows read gain_step_c = 0.204 C and gain_margin_lsb = 96.6 for a needed
+gain of 0.667 of the mid code.
+
 The off legs leak 0.00088 % of I_osc through their switches at tt, code 0 and 125 C (trim bench,
-gain_leak_pct).
+gain_leak_pct, no mismatch), and up to 0.0062 % at tt and 0.025 % at fast in the 16 samples.
+
+Crossing corners
+----------------
+
+CROSSINGS

@@ -1,16 +1,17 @@
 """Trim ranges and steps of one corner and sample, from quasi-static runs over codes.
 
 Four runs, all at the tester's 1.8 V. The offset DAC alone, at mid code, gives every tap of its
-string at each temperature. Core and mirror at mid codes, wired as in the top level with VTB from a
-source and the ramp node held at mid-ramp so that the current into it is I_osc, are swept in VTB
-over the span of those taps at each temperature, and the DAC's voltages are looked up on that sweep.
-VTB drives only a MOS gate, so the source stands in for the DAC without loading it. The mirror
-alone, fed with the core's current at the upper trim point, gives each gain leg as the current of
-its own switch in one run with every leg on. One transient of core, mirror and oscillator at mid
-codes and the lower trim point gives the charge per period Q = (1/f - t_fn) I_osc, which turns any
-current into a frequency as f = 1 / (Q / I_osc + t_fn). The offset code follows from the ratio at
-the two trim temperatures and the gain code from the reading at the upper one, with the arithmetic
-of the tester.
+string at each temperature. Its code bits and tap nodes are read from its netlist, and its step
+and mid-code voltage from that run, so a new string needs no change here. Core and mirror at mid
+codes, wired as in the top level with VTB from a source and the ramp node held at mid-ramp so that
+the current into it is I_osc, are swept in VTB over the span of those taps at each temperature, and
+the DAC's voltages are looked up on that sweep. VTB drives only a MOS gate, so the source stands in
+for the DAC without loading it. The mirror alone, fed with the core's current at the upper trim
+point, gives each gain leg as the current of its own switch in one run with every leg on. One
+transient of core, mirror and oscillator at mid codes and the lower trim point gives the charge per
+period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
+The offset code follows from the ratio at the two trim temperatures and the gain code from the
+reading at the upper one, with the arithmetic of the tester.
 """
 
 import os
@@ -388,6 +389,17 @@ def gain_figures(points, mid_code=None):
     return relative, values
 
 
+def mid_code_gain(by_code, frequency):
+    """Gain ratio that the part needs at the upper trim point with its offset code left at mid code.
+
+    The offset search can reject a part, and this still shows whether the gain range reaches it."""
+    currents = [by_code.get(temperature, [])[OFFSET_MID:OFFSET_MID + 1] for temperature in (TRIM_LOW_C, TRIM_HIGH_C)]
+    if not (all(len(current) == 1 and current[0] > 0 for current in currents) and 0 < frequency < 1 / T_FN):
+        raise BenchError("no positive mid-code current at both trim points or no frequency, so no gain is needed")
+    charge = (1 / frequency - T_FN) * currents[0][0]
+    return trim.needed_gain(1.0, 1 / (charge / currents[1][0] + T_FN))
+
+
 def figures(by_code, points, frequency):
     for temperature in TEMPERATURES:
         if temperature not in by_code or len(by_code[temperature]) != OFFSET_CODES:
@@ -431,7 +443,7 @@ def figures(by_code, points, frequency):
         "offset_step_c": offset_step, "gain_step_c": gain_step,
         "offset_code": offset, "gain_code": gain, "gain_ratio_needed": wanted,
         "freq_30c_mhz": frequency / 1e6,
-        "t0_mid_codes_c": intercept, **values,
+        "t0_mid_codes_c": intercept, "gain_needed_mid_code": mid_code_gain(by_code, frequency), **values,
     }
 
 
@@ -483,6 +495,7 @@ def main():
         frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"),
                                       skip=FREQUENCY_SKIP)
         early["freq_30c_mhz"] = frequency / 1e6
+        early["gain_needed_mid_code"] = mid_code_gain(by_code, frequency)
         values = figures(by_code, points, frequency)
     except trim.TrimError as error:
         # a part that the tester rejects still shows what its gain legs can do

@@ -354,6 +354,26 @@ def test_core_deck_starts_inside_the_sweep():
     assert start == pytest.approx(0.55)
 
 
+def test_mid_code_gain_of_a_slow_and_a_fast_part():
+    for scale in (1.1, 0.7):
+        by_code, points, frequency = part(nominal_code=OFFSET_MID, gain_scale=scale)
+        assert trim_bench.mid_code_gain(by_code, frequency) == pytest.approx(scale, rel=1e-9)
+    by_code, points, frequency = part(nominal_code=OFFSET_MID - 40, gain_scale=1.1)
+    values = trim_bench.figures(by_code, points, frequency)
+    assert values["gain_needed_mid_code"] == pytest.approx(trim_bench.mid_code_gain(by_code, frequency))
+    assert values["gain_needed_mid_code"] != pytest.approx(values["gain_ratio_needed"], rel=1e-3)
+
+
+def test_mid_code_gain_refuses_a_dead_or_missing_input():
+    by_code, points, frequency = part()
+    for broken in ({**by_code, 110.0: by_code[110.0] * 0}, {30.0: by_code[30.0]}, {**by_code, 30.0: by_code[30.0][:100]}):
+        with pytest.raises(BenchError):
+            trim_bench.mid_code_gain(broken, frequency)
+    for wrong in (0.0, -1e6, float("nan")):
+        with pytest.raises(BenchError):
+            trim_bench.mid_code_gain(by_code, wrong)
+
+
 def test_gain_leak_is_the_off_switch_currents_against_the_hot_output():
     points = gain_points(3e-6, leak=2e-11, hot=4e-6)
     _, values = trim_bench.gain_figures(points)
