@@ -124,7 +124,8 @@ Trim bench
 A sample of the trim bench runs four ngspice decks at 1.8 V: the offset DAC alone (four operating
 points), core and mid-code mirror over VTB (36 operating points), the whole mirror over gain codes
 (seven operating points) and one 8 us transient of core, mirror and oscillator at mid codes on a
-10 ns step limit. The decks of one sample were rerun alone under ``/usr/bin/time`` (schematic).
+10 ns step limit. The decks of sample 1 of each corner were rerun one after another under
+``/usr/bin/time`` (schematic), while other simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -134,13 +135,25 @@ points), core and mid-code mirror over VTB (36 operating points), the whole mirr
      - CPU s at slow
      - CPU s at fast
    * - offset DAC
-     - DECK_OFFSET
+     - 5.0
+     - 5.1
+     - 4.2
    * - core over VTB
-     - DECK_CORE
+     - 26.3
+     - 33.8
+     - 23.7
    * - mirror over gain codes
-     - DECK_MIRROR
+     - 2.2
+     - 2.6
+     - 2.1
    * - oscillator transient
-     - DECK_OSC
+     - 19.4
+     - 17.0
+     - 20.9
+   * - sample
+     - 52.9
+     - 58.5
+     - 50.9
 
 The whole runs of 16 samples (``signoff sim signoff/hadtsense.toml trim --corner CORNER -j 2
 --samples 16``, schematic) took the user CPU time below, which includes signoff's own share.
@@ -174,12 +187,13 @@ The whole runs of 16 samples (``signoff sim signoff/hadtsense.toml trim --corner
      - 50
    * - and 400 iterations in the mirror deck
      - fast
-     - FAST_CPU
-     - FAST_SAMPLE
+     - 802
+     - 50
 
-The 48 samples of a CI run therefore need about TOTAL_CPU CPU s, against about 240 s a sample
-(11,500 s) in the first measured CI run. The longest single simulation is the core deck, at about
-LONGEST CPU s.
+The 48 samples of a CI run therefore need about 2,400 CPU s, against about 240 s a sample
+(11,500 s) in the first measured CI run. The longest single simulation is the core deck, at 34 CPU s
+at slow. With the offset string and core of the saturated-tail design in place of the present ones,
+two samples at tt took 74 CPU s together.
 
 The transient gives only the charge per period Q, which turns currents into frequencies. The offset
 ratio does not depend on Q, because Q cancels in the ratio of charge times, and neither does the gain

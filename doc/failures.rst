@@ -277,3 +277,18 @@ out of the default 100 Newton iterations and fell back to dynamic gmin stepping,
 point converges directly in 2.4 s, and the currents agree with the gmin-stepped ones to 1e-5 of the
 smallest leg (slow, sample 1). The gain figures of all 16 slow samples moved by 1.2e-5 of their value at most.
 
+Gain range short at the passives crossings
+------------------------------------------
+
+The trim bench at the crossings (schematic, no mismatch) found parts needing 0.537 of the mid-code
+gain at ss_passives_low and 1.608 at ff_passives_high, against a range of 0.633 to 1.527. At typical
+passives the present core runs faster at ss than at ff (1.185 against 0.889 MHz at 30 C), and the
+passives crossings add the resistor and capacitor corners in the same direction, while the slow and
+fast sign-off corners set them against each other. With the saturated-tail core the spread shrinks
+(1.123 and 0.729 MHz), but ff_passives_high still asks 1.551, 108 codes beyond the top. The fix is
+open. The top of the range must reach about 1.6 of the mid code, which the groups below GAIN11 must
+carry, since the mid code is the base and GAIN11. GAIN10 cannot grow alone, because GAIN7 to GAIN9
+and the fine bits hold only 8.3 units beneath its 7.5, so GAIN7 to GAIN10 must be rescaled together
+with their overlaps kept. The new range is to be sized on the new core's 16-sample spread at every
+corner and on these crossings.
+

@@ -170,4 +170,49 @@ gain_leak_pct, no mismatch), and up to 0.0062 % at tt and 0.025 % at fast in the
 Crossing corners
 ----------------
 
-CROSSINGS
+The trim bench was run once without mismatch at each crossing that the specification's ranges allow
+(``signoff sim benches/crossings.toml trim --corner NAME --samples 0``, schematic). The bench runs at
+the tester's 1.8 V and at its own temperatures whatever the corner, so the crossings differ from the
+sign-off corners in process and passives only. gain_needed_mid_code is the gain ratio that the part
+needs at 110 C with its offset code left at mid code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest gap (% of I_osc)
+     - As a reading (C)
+     - Range (of mid code)
+     - freq_30c_mhz
+     - gain_needed_mid_code
+   * - ss_cold
+     - 0.0642
+     - 0.211
+     - 0.633 to 1.527
+     - 1.185
+     - 0.860
+   * - ff_hot_low
+     - 0.0646
+     - 0.212
+     - 0.633 to 1.527
+     - 0.889
+     - 1.126
+   * - ss_passives_low
+     - 0.0627
+     - 0.206
+     - 0.633 to 1.526
+     - 1.840
+     - 0.537
+   * - ff_passives_high
+     - 0.0660
+     - 0.217
+     - 0.633 to 1.527
+     - 0.629
+     - 1.608
+
+The step holds at every crossing. The range misses at both passives crossings, where the part needs
+0.537 and 1.608 of the mid code. With the core and offset string of the saturated-tail design in
+place of the present ones (same runs), the needs at those two crossings are 0.867 and 1.428 at mid
+code, and the tester's arithmetic asks 1.551 at ff_passives_high, 108 codes beyond the top of the
+range (gain_margin_lsb = -108), while ss_cold and ff_hot_low keep 1,490 codes or more. The design
+failures record the cause.
