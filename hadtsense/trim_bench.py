@@ -395,7 +395,7 @@ def mid_code_gain(by_code, frequency):
     The offset search can reject a part, and this still shows whether the gain range reaches it."""
     currents = [by_code.get(temperature, [])[OFFSET_MID:OFFSET_MID + 1] for temperature in (TRIM_LOW_C, TRIM_HIGH_C)]
     if not (all(len(current) == 1 and current[0] > 0 for current in currents) and 0 < frequency < 1 / T_FN):
-        raise BenchError("no positive mid-code current at both trim points or no frequency, so no gain is needed")
+        raise BenchError("no positive mid-code current at both trim points, or no frequency, to find the gain from")
     charge = (1 / frequency - T_FN) * currents[0][0]
     return trim.needed_gain(1.0, 1 / (charge / currents[1][0] + T_FN))
 
