@@ -211,8 +211,8 @@ needs at 110 C with its offset code left at mid code.
      - 1.608
 
 The step holds at every crossing. The range misses at both passives crossings, where the part needs
-0.537 and 1.608 of the mid code. With the core and offset string of the saturated-tail design in
-place of the present ones (same runs), the needs at those two crossings are 0.867 and 1.428 at mid
-code, and the tester's arithmetic asks 1.551 at ff_passives_high, 108 codes beyond the top of the
-range (gain_margin_lsb = -108), while ss_cold and ff_hot_low keep 1,490 codes or more. The design
-failures record the cause.
+0.537 and 1.608 of the mid code. The same commands were run with the PTAT generator, CS stage and
+offset string of the saturated-tail design in place of the present ones. The needs at the two
+passives crossings are then 0.867 and 1.428 at mid code, and the tester's arithmetic asks 1.551 at
+ff_passives_high, 108 codes beyond the top of the range (gain_margin_lsb = -108), while ss_cold and
+ff_hot_low keep 1,490 gain codes or more. The design failures record the cause.
