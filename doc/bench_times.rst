@@ -304,3 +304,110 @@ One whole CI run of the first circuit (``bash .ci/run`` on a clean clone, with a
 about three of the cores busy. A second run of the same circuit with the cores otherwise idle took
 42 minutes of wall time and 279 CPU minutes and ended SIGNOFF OPEN. The longest single runs were a
 start-up transient of 1,403 s and a trim sample of 497 s of wall time.
+
+Trim bench
+----------
+
+A sample of the trim bench runs four ngspice decks at 1.8 V: the offset DAC alone (four operating
+points), core and mid-code mirror over VTB (36 operating points), the whole mirror over gain codes
+(seven operating points) and one 8 us transient of core, mirror and oscillator at mid codes on a
+10 ns step limit. The decks of sample 1 of each corner were rerun one after another under
+``/usr/bin/time`` (schematic), while other simulations shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s at tt
+     - CPU s at slow
+     - CPU s at fast
+   * - offset DAC
+     - 5.0
+     - 5.1
+     - 4.2
+   * - core over VTB
+     - 26.3
+     - 33.8
+     - 23.7
+   * - mirror over gain codes
+     - 2.2
+     - 2.6
+     - 2.1
+   * - oscillator transient
+     - 19.4
+     - 17.0
+     - 20.9
+   * - sample
+     - 52.9
+     - 58.5
+     - 50.9
+
+The whole runs of 16 samples (``signoff sim signoff/hadtsense.toml trim --corner CORNER -j 2
+--samples 16``, schematic) took the user CPU time below, which includes signoff's own share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench state
+     - Corner
+     - CPU s for 16 samples
+     - CPU s a sample
+   * - default Newton limits
+     - tt
+     - 806
+     - 50
+   * - default Newton limits
+     - slow
+     - 1000
+     - 62
+   * - default Newton limits
+     - fast
+     - 829
+     - 52
+   * - reltol 1e-4 on the VTB sweep
+     - tt
+     - 820
+     - 51
+   * - and 400 iterations in the mirror deck
+     - slow
+     - 796
+     - 50
+   * - and 400 iterations in the mirror deck
+     - fast
+     - 802
+     - 50
+
+The 48 samples of a CI run therefore need about 2,400 CPU s, against about 240 s a sample
+(11,500 s) in the first measured CI run. The longest single simulation is the core deck, at 34 CPU s
+at slow. With the offset string and core of the saturated-tail design in place of the present ones,
+two samples at tt took 74 CPU s together.
+
+The transient gives only the charge per period Q, which turns currents into frequencies. The offset
+ratio does not depend on Q, because Q cancels in the ratio of charge times, and neither does the gain
+step, because the trimmed part's hot frequency is set by the gain that it needs. The needed gain
+ratio moves with Q. The transient was run again at tt on a step four times finer
+(``--samples 2 --at tstep=2.5n``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - freq_30c_mhz on 10 ns
+     - freq_30c_mhz on 2.5 ns
+     - Change
+     - CPU s of the transient (10 ns, 2.5 ns)
+   * - 1
+     - 1.01684
+     - 1.01685
+     - 1e-5
+     - 18.0, 29.7
+   * - 2
+     - 1.06162
+     - 1.06164
+     - 2e-5
+     - not timed
+
+A change of 2e-5 in Q moves the needed gain ratio by 2e-5, about 0.05 of the finest gain step at
+mid code (4.1e-4 of the output), so gain_margin_lsb moves by about 0.05 of a code. That is under a
+tenth of the margin for any part that keeps more than half a code to the end of the range, and the
+10 ns step is kept.

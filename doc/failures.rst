@@ -397,3 +397,38 @@ samples, schematic) one sample reached 1.543 MHz at 30 C and needed a gain ratio
 the mirror's lowest ratio of 0.630, so gain_range is missed by 25.8 LSB there. The core's current
 at ff with low resistors is 1.28 times that at tt, and either that spread or the lower end of the
 gain range has to give.
+
+VTB sweep refused a loosely converged operating point
+-----------------------------------------------------
+
+In the first 16-sample runs of the trim bench (schematic, tt and fast), one sample at each corner was
+refused because the polynomial through the 125 C VTB sweep missed a point by 2.3 and 5.3 ppm, against
+the 2 ppm that the fit allows. A sweep of 25 points on the tt sample showed a single operating point
+4.6 ppm off an otherwise smooth oscillator current. Newton iteration had stopped within the default
+reltol of 1e-3. The core deck now sets reltol to 1e-4, which brings the misfit of both samples at
+125 C under 1.3e-9 and costs no more CPU time.
+
+Mirror operating points fell back to gmin stepping
+--------------------------------------------------
+
+At the slow and fast corners most of the seven operating points of the trim bench's mirror deck ran
+out of the default 100 Newton iterations and fell back to dynamic gmin stepping, so the deck took
+29.3 CPU s against 2.0 s at tt and a slow sample cost 62.5 CPU s. With 400 iterations allowed every
+point converges directly in 2.4 s, and the currents agree with the gmin-stepped ones to 1e-5 of the
+smallest leg (slow, sample 1). The gain figures of all 16 slow samples moved by 1.2e-5 of their value at most.
+
+Gain range short at the passives crossings
+------------------------------------------
+
+The trim bench at the crossings (schematic, no mismatch) found parts needing 0.537 of the mid-code
+gain at ss_passives_low and 1.608 at ff_passives_high, against a range of 0.633 to 1.527. At typical
+passives the present core runs faster at ss than at ff (1.185 against 0.889 MHz at 30 C), and the
+passives crossings add the resistor and capacitor corners in the same direction, while the slow and
+fast sign-off corners set them against each other. With the saturated-tail core the spread shrinks
+(1.123 and 0.729 MHz), but ff_passives_high still asks 1.551, 108 codes beyond the top. The fix is
+open. The top of the range must reach about 1.6 of the mid code, which the groups below GAIN11 must
+carry, since the mid code is the base and GAIN11. GAIN10 cannot grow alone, because GAIN7 to GAIN9
+and the fine bits hold only 8.3 units beneath its 7.5, so GAIN7 to GAIN10 must be rescaled together
+with their overlaps kept. The new range is to be sized on the new core's 16-sample spread at every
+corner and on these crossings.
+

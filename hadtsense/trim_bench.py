@@ -1,16 +1,18 @@
 """Trim ranges and steps of one corner and sample, from quasi-static runs over codes.
 
-Four runs, all at the tester's 1.8 V. The offset DAC alone, at mid code, gives every tap of its
-string at each temperature. Core and mirror at mid codes, wired as in the top level with VTB from a
-source and the ramp node held at mid-ramp so that the current into it is I_osc, are swept in VTB
-over the span of those taps at each temperature, and the DAC's voltages are looked up on that sweep.
-VTB drives only a MOS gate, so the source stands in for the DAC without loading it. The mirror
-alone, fed with the core's current at the upper trim point, gives each gain leg as the current of
-its own switch in one run with every leg on. One transient of core, mirror and oscillator at mid
-codes and the lower trim point gives the charge per period Q = (1/f - t_fn) I_osc, which turns any
-current into a frequency as f = 1 / (Q / I_osc + t_fn). The offset code follows from the ratio at
-the two trim temperatures and the gain code from the reading at the upper one, with the arithmetic
-of the tester.
+Four runs, all at the tester's 1.8 V. The offset DAC alone, with one operating point for each
+coarse code, gives every tap of the fine string across each coarse unit at each temperature. Its
+code bits and fine taps are read from its netlist, and its step and mid-code voltage from that run,
+so a new string needs no change here. Core and mirror at mid
+codes, wired as in the top level with VTB from a source and the ramp node held at mid-ramp so that
+the current into it is I_osc, are swept in VTB over the span of those taps at each temperature, and
+the DAC's voltages are looked up on that sweep. VTB drives only a MOS gate, so the source stands in
+for the DAC without loading it. The mirror alone, fed with the core's current at the upper trim
+point, gives each gain leg as the current of its own switch in one run with every leg on. One
+transient of core, mirror and oscillator at mid codes and the lower trim point gives the charge per
+period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
+The offset code follows from the ratio at the two trim temperatures and the gain code from the
+reading at the upper one, with the arithmetic of the tester.
 """
 
 import os
@@ -25,10 +27,7 @@ from . import measure, trim
 from .constants import (F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, OFFSET_MID, T_0N, T_FN, TRIM_HIGH_C,
                         TRIM_LOW_C, TRIM_VDD)
 
-OFFSET_BITS, GAIN_BITS = 8, 12
-# the offset DAC splits its code into coarse units of the string and taps of the fine string
-FINE_BITS = 4
-FINE_NODES = ["fbot"] + [f"f{tap}" for tap in range(1, 1 << FINE_BITS)]
+GAIN_BITS = 12
 HOT_C = 125.0
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
@@ -39,6 +38,8 @@ SWEEP_MARGIN = 0.02
 FIT_DEGREE = 6
 # 2 ppm is 0.0005 C at 125 C
 FIT_TOLERANCE = 2e-6
+SWEEP_RELTOL = 1e-4
+MIRROR_ITERATIONS = 400
 # the charge per period only has to hold a gain code to a few codes, so five periods are enough;
 # the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
 TRAN = (10e-9, 8e-6)
@@ -66,23 +67,52 @@ def driver(name, level):
             f"xn{name} {name} {name}_in 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58"]
 
 
-def offset_deck(header, netlist):
+def dac_taps(netlist_text):
+    """Code bits and fine-string taps of hadt_dac, as its netlist has them.
+
+    The code splits into coarse units and the taps of the fine string (fbot, f1, f2 and so on), and
+    the DAC must have every tap of its fine bits and as many codes as the tester's arithmetic counts."""
+    found = re.search(r"(?ms)^\.subckt hadt_dac\s+(.*?)$(.*?)^\.ends", netlist_text)
+    if not found:
+        raise BenchError("no hadt_dac in the netlist")
+    bits = sorted(int(pin[3:]) for pin in found[1].split() if re.fullmatch(r"OFS\d+", pin, re.I))
+    if not bits or bits != list(range(len(bits))):
+        raise BenchError(f"offset pins OFS{bits} are not a run of bits from 0")
+    if 2 ** len(bits) != OFFSET_CODES:
+        raise BenchError(f"hadt_dac has {2 ** len(bits)} codes against {OFFSET_CODES} in the tester's arithmetic")
+    nodes = set()
+    for line in found[2].splitlines():
+        if line.strip()[:1] in ("", "*"):
+            continue
+        nodes.update(word.lower() for word in line.split("$")[0].split()[1:])
+    taps = sorted(int(node[1:]) for node in nodes if re.fullmatch(r"f\d+", node))
+    fine_bits = len(taps + [0]).bit_length() - 1
+    if "fbot" not in nodes or taps != list(range(1, 1 << fine_bits)) or fine_bits >= len(bits):
+        raise BenchError(f"hadt_dac has fine taps {taps} and fbot {'fbot' in nodes}, not a whole fine string")
+    return len(bits), fine_bits
+
+
+def fine_nodes(fine_bits):
+    return ["fbot"] + [f"f{tap}" for tap in range(1, 1 << fine_bits)]
+
+
+def offset_deck(header, netlist, bits, fine_bits):
     """The DAC alone, one operating point a coarse code and temperature, printing VTB and every fine tap.
 
     The fine code stays at mid code's, so the fine tree adds the same offset at every operating point."""
     lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
              "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
-    for bit in range(OFFSET_BITS):
+    for bit in range(bits):
         lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else TRIM_VDD)
-    ports = " ".join(f"ofs{bit}" for bit in range(OFFSET_BITS))
+    ports = " ".join(f"ofs{bit}" for bit in range(bits))
     lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
               "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
-    taps = " ".join(f"v(xdac.{node})" for node in FINE_NODES)
+    taps = " ".join(f"v(xdac.{node})" for node in fine_nodes(fine_bits))
     for temperature in TEMPERATURES:
         lines.append(f"option temp={temperature:g}")
-        for coarse in range(OFFSET_CODES >> FINE_BITS):
-            code = coarse << FINE_BITS | OFFSET_MID & (1 << FINE_BITS) - 1
-            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else TRIM_VDD}" for bit in range(FINE_BITS, OFFSET_BITS)]
+        for coarse in range(OFFSET_CODES >> fine_bits):
+            code = coarse << fine_bits | OFFSET_MID & (1 << fine_bits) - 1
+            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else TRIM_VDD}" for bit in range(fine_bits, bits)]
             lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -149,10 +179,13 @@ def core_deck(header, netlist, mirror, sweeps):
     gates, and its comparator, poised at its threshold, slows every operating point."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
     lines = ["core and mirror over vtb", f".include {header}", f".include {netlist}", mirror,
-             f"vsupply vdd 0 {TRIM_VDD}", "vtbsource vtb 0 0.45", f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
+             f"vsupply vdd 0 {TRIM_VDD}", f"vtbsource vtb 0 {np.median(sweeps[TEMPERATURES[0]]):.7f}",
+             f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
              "xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
              f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
-    control = []
+    # the default reltol let one operating point in a sweep settle 5 ppm off the others, more than
+    # the fit allows, and the tighter one costs no more iterations here
+    control = [f"option reltol={SWEEP_RELTOL:g}"]
     # each operating point starts afresh: a dc sweep from the last solution took longer here
     for temperature in TEMPERATURES:
         control.append(f"option temp={temperature:g}")
@@ -174,7 +207,9 @@ def mirror_deck(header, netlist, switches, cores):
     lines = ["mirror over gain codes", f".include {header}", f".include {netlist}",
              f"vsupply vdd 0 {TRIM_VDD}", "isource iin 0 1u", f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
              "xcore 0 0 0 0 hadt_core", f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror"]
-    control = []
+    # with the default 100 iterations most points at the slow and fast corners fell back to gmin
+    # stepping, 29 s against 2.4 s for the deck, and both ways agreed to 1e-5 of the smallest leg
+    control = [f"option itl1={MIRROR_ITERATIONS}"]
 
     def point(temperature, gain, legs=False):
         control.extend(f"alter vgain{bit} dc={0 if gain >> bit & 1 else TRIM_VDD}" for bit in range(GAIN_BITS))
@@ -216,12 +251,12 @@ def gain_probes():
     return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
-def offset_voltages(text):
+def offset_voltages(text, fine_bits):
     """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
 
     The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
     tap it selects. That offset is read at mid code and applied to every tap."""
-    fine_codes, coarse_codes = 1 << FINE_BITS, OFFSET_CODES >> FINE_BITS
+    fine_codes, coarse_codes = 1 << fine_bits, OFFSET_CODES >> fine_bits
     blocks, key = {}, None
     for line in text.splitlines():
         found = re.match(r"^temperature (\S+) coarse (\d+)\s*$", line.strip())
@@ -234,7 +269,7 @@ def offset_voltages(text):
             blocks[key][found[1].lower()] = float(found[2])
 
     voltages = {}
-    names = ["vtb"] + [f"xdac.{node}" for node in FINE_NODES]
+    names = ["vtb"] + [f"xdac.{node}" for node in fine_nodes(fine_bits)]
     for temperature in TEMPERATURES:
         values = np.zeros(OFFSET_CODES)
         for coarse in range(coarse_codes):
@@ -244,8 +279,8 @@ def offset_voltages(text):
             missing = [name for name in names if name not in block]
             if missing:
                 raise BenchError(f"{', '.join(missing)} not read at coarse code {coarse} and {temperature:g} C")
-            values[coarse * fine_codes:(coarse + 1) * fine_codes] = [block[f"xdac.{node}"] for node in FINE_NODES]
-        mid = blocks[(temperature, OFFSET_MID >> FINE_BITS)]
+            values[coarse * fine_codes:(coarse + 1) * fine_codes] = [block[f"xdac.{node}"] for node in fine_nodes(fine_bits)]
+        mid = blocks[(temperature, OFFSET_MID >> fine_bits)]
         voltages[temperature] = values + mid["vtb"] - values[OFFSET_MID]
     for temperature, values in voltages.items():
         if not np.all(np.diff(values) > 0):
@@ -327,6 +362,16 @@ def point_value(points, key, positive=True):
     return points[key]
 
 
+def gap_reading(gap_pct, frequency):
+    """Change of the reading through the nominal line for a relative gain gap at this frequency.
+
+    The charge time, not the period, scales with the gain, so the fixed delay takes its share off."""
+    gap_pct, frequency = float(gap_pct), float(frequency)
+    if not (gap_pct >= 0 and 0 < frequency < 1 / T_FN):
+        raise BenchError(f"no reading step for a gap of {gap_pct:g} % at {frequency:g} Hz")
+    return (27.0 - T_0N) / F_27 * frequency * gap_pct / 100 * (1 - T_FN * frequency)
+
+
 def gain_figures(points, mid_code=None):
     """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
 
@@ -353,9 +398,22 @@ def gain_figures(points, mid_code=None):
     # off legs at code 0 and the hot end, as leakage of their switches into the ramp node
     hot = point_value(points, ("gain", HOT_C, OFFSET_MID, 0))
     leak = sum(abs(point_value(points, ("leg", HOT_C, 0, bit), positive=False)) for bit in range(GAIN_BITS))
-    values = {"gain_gap_pct": 100 * trim.largest_gap(relative), "gain_low": float(relative.min()),
-              "gain_high": float(relative.max()), "gain_leak_pct": 100 * leak / hot}
+    gap = 100 * trim.largest_gap(relative)
+    # a trimmed part runs on the nominal line, so its hot frequency is the line's at 125 C
+    values = {"gain_gap_pct": gap, "gain_gap_c": gap_reading(gap, trim.nominal_frequency(HOT_C)),
+              "gain_low": float(relative.min()), "gain_high": float(relative.max()), "gain_leak_pct": 100 * leak / hot}
     return relative, values
+
+
+def mid_code_gain(by_code, frequency):
+    """Gain ratio that the part needs at the upper trim point with its offset code left at mid code.
+
+    The offset search can reject a part, and this still shows whether the gain range reaches it."""
+    currents = [by_code.get(temperature, [])[OFFSET_MID:OFFSET_MID + 1] for temperature in (TRIM_LOW_C, TRIM_HIGH_C)]
+    if not (all(len(current) == 1 and current[0] > 0 for current in currents) and 0 < frequency < 1 / T_FN):
+        raise BenchError("no positive mid-code current at both trim points, or no frequency, to find the gain from")
+    charge = (1 / frequency - T_FN) * currents[0][0]
+    return trim.needed_gain(1.0, 1 / (charge / currents[1][0] + T_FN))
 
 
 def figures(by_code, points, frequency):
@@ -394,14 +452,14 @@ def figures(by_code, points, frequency):
         readings = trim.reading(to_frequency(scale * by_code[temperature]))
         offset_step = max(offset_step, float(np.max(np.abs(np.diff(readings)))))
     hot = to_frequency(scale * by_code[HOT_C][chosen])
-    gain_step = (27.0 - T_0N) / F_27 * hot * values["gain_gap_pct"] / 100 * (1 - T_FN * hot)
+    gain_step = gap_reading(values["gain_gap_pct"], hot)
 
     return {
         "offset_margin_lsb": offset_margin, "gain_margin_lsb": gain_margin,
         "offset_step_c": offset_step, "gain_step_c": gain_step,
         "offset_code": offset, "gain_code": gain, "gain_ratio_needed": wanted,
         "freq_30c_mhz": frequency / 1e6,
-        "t0_mid_codes_c": intercept, **values,
+        "t0_mid_codes_c": intercept, "gain_needed_mid_code": mid_code_gain(by_code, frequency), **values,
     }
 
 
@@ -438,7 +496,8 @@ def main():
     try:
         step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else TRAN[0]
         cells = Path(netlist).read_text()
-        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist)))
+        bits, fine_bits = dac_taps(cells)
+        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist, bits, fine_bits)), fine_bits)
         points = read_points(run(folder, "core", core_deck(header, netlist, mid_code_mirror(cells), sweep_voltages(voltages))))
         by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
                    for temperature in TEMPERATURES}
@@ -452,6 +511,7 @@ def main():
         frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"),
                                       skip=FREQUENCY_SKIP)
         early["freq_30c_mhz"] = frequency / 1e6
+        early["gain_needed_mid_code"] = mid_code_gain(by_code, frequency)
         values = figures(by_code, points, frequency)
     except trim.TrimError as error:
         # a part that the tester rejects still shows what its gain legs can do

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -124,7 +126,7 @@ def test_decks_read_the_header_and_netlist():
     sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
     cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
     switches = {bit: f"xmout_{bit}" for bit in range(12)}
-    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice"),
+    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 4),
                  trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps),
                  trim_bench.mirror_deck("/run/header.spice", "/run/cells.spice", switches, cores),
                  trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
@@ -138,14 +140,14 @@ def tap_listing(temperatures, shift=0.0, coarse_codes=16, drop=None):
         for coarse in range(coarse_codes):
             lines.append(f"temperature {temperature:g} coarse {coarse}")
             lines.append(f"v(vtb) = {0.38 + (coarse * 16) * 0.5e-3 + shift:.9e}")
-            for fine, node in enumerate(trim_bench.FINE_NODES):
+            for fine, node in enumerate(trim_bench.fine_nodes(4)):
                 if node != drop:
                     lines.append(f"v(xdac.{node}) = {0.38 + (coarse * 16 + fine) * 0.5e-3:.9e}")
     return "\n".join(lines)
 
 
 def test_offset_voltages_carry_the_tree_offset():
-    voltages = trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, shift=-2e-4))
+    voltages = trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, shift=-2e-4), 4)
     assert voltages[125.0][0] == pytest.approx(0.38 - 2e-4)
     assert voltages[30.0][255] == pytest.approx(0.38 + 255 * 0.5e-3 - 2e-4)
     assert voltages[30.0][129] - voltages[30.0][128] == pytest.approx(0.5e-3)
@@ -153,25 +155,61 @@ def test_offset_voltages_carry_the_tree_offset():
 
 def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, coarse_codes=15))
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, coarse_codes=15), 4)
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, drop="f7"))
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, drop="f7"), 4)
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]))
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]), 4)
 
 
 def test_offset_voltages_that_turn_back_fail():
     text = tap_listing(trim_bench.TEMPERATURES).replace(f"v(xdac.f3) = {0.38 + 3 * 0.5e-3:.9e}",
                                                         f"v(xdac.f3) = {0.38 + 1.5 * 0.5e-3:.9e}")
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(text)
+        trim_bench.offset_voltages(text, 4)
+
+
+def test_offset_voltages_read_as_many_fine_taps_as_the_dac_has():
+    listing = tap_listing(trim_bench.TEMPERATURES)
+    assert len(trim_bench.offset_voltages(listing, 4)[30.0]) == 256
+    for fine_bits in (3, 5):
+        with pytest.raises(BenchError):
+            trim_bench.offset_voltages(listing, fine_bits)
 
 
 def test_offset_deck_steps_the_coarse_bits_only():
-    text = trim_bench.offset_deck("/run/header.spice", "/run/cells.spice")
+    text = trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 4)
     assert text.count("\nop\n") == 16 * len(trim_bench.TEMPERATURES)
-    assert "alter vofs0" not in text and "alter vofs7 dc=1.8" in text
-    assert "v(xdac.fbot)" in text and "v(xdac.f15)" in text
+    assert "alter vofs0" not in text and "alter vofs3" not in text and "alter vofs7 dc=1.8" in text
+    assert "v(xdac.fbot)" in text and "v(xdac.f15)" in text and "v(xdac.f16)" not in text
+    levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("vofs")}
+    assert levels["vofs7"] == 0 and all(levels[f"vofs{bit}"] > 0 for bit in range(7))
+    assert "vofs8" not in levels
+
+
+def dac(bits=8, fine_bits=4, comment="* f99 is not a node", drop=None):
+    """A DAC netlist in the form of tools/gen_dac.py: coarse units and a fine string with its taps."""
+    pins = " ".join(f"OFS{bit}" for bit in range(bits))
+    lines = ["* hadt_dac", f".subckt hadt_dac VDD VSS VREF {pins} VTB", comment,
+             "XRC0 c1 c0 VSS sky130_fd_pr__res_high_po_1p41 l=7.48"]
+    nodes = trim_bench.fine_nodes(fine_bits) + ["ftop"]
+    lines += [f"XRF{tap} {nodes[tap + 1]} {nodes[tap]} VSS sky130_fd_pr__res_high_po_0p35 l=49.29 $ f{tap + 100}"
+              for tap in range(len(nodes) - 1)]
+    text = "\n".join(lines + [".ends hadt_dac", ".subckt hadt_other A f40", ".ends hadt_other", ""])
+    return text if drop is None else text.replace(f" {drop} ", " gap ")
+
+
+def test_dac_taps_come_from_the_netlist():
+    assert trim_bench.dac_taps(dac()) == (8, 4)
+    assert trim_bench.dac_taps(dac(fine_bits=3)) == (8, 3)
+    assert trim_bench.dac_taps(Path("spice/hadt_dac.spice").read_text()) == (8, 4)
+
+
+def test_dac_with_a_missing_tap_or_another_code_count_fails():
+    for netlist in (dac(drop="f7"), dac(drop="fbot"), dac(bits=7), dac(bits=9),
+                    dac().replace("OFS3 ", "OFS9 ", 1), "* no dac\n"):
+        with pytest.raises(BenchError):
+            trim_bench.dac_taps(netlist)
 
 
 def sweep(current):
@@ -284,6 +322,70 @@ def test_gain_gap_finds_a_short_carry(bit):
     _, values = trim_bench.gain_figures(points)
     below = 30e-7 + sum(legs[:bit])
     assert values["gain_gap_pct"] == pytest.approx(100 * 4 * legs[0] / below, rel=1e-6)
+
+
+def test_gain_gap_as_a_reading_at_the_nominal_hot_frequency():
+    hot = F_27 * (125.0 - T_0N) / (27.0 - T_0N)
+    # 0.1 % of charge time at 1.4212 MHz reads 0.3307 C on the line, less the fixed delay's 0.24 %
+    assert trim_bench.gap_reading(0.1, hot) == pytest.approx(0.32988, abs=2e-5)
+    assert trim_bench.gap_reading(0.2, hot) == pytest.approx(2 * trim_bench.gap_reading(0.1, hot))
+    points = gain_points(3e-6)
+    _, values = trim_bench.gain_figures(points)
+    assert values["gain_gap_c"] == pytest.approx(trim_bench.gap_reading(values["gain_gap_pct"], hot), rel=1e-12)
+
+
+def test_gain_gap_reading_refuses_garbled_input():
+    for gap, frequency in ((-0.1, 1.4e6), (float("nan"), 1.4e6), (0.1, 0.0), (0.1, -1.4e6), (0.1, float("nan")),
+                           (0.1, 1 / T_FN)):
+        with pytest.raises(BenchError):
+            trim_bench.gap_reading(gap, frequency)
+
+
+def test_trimmed_gain_step_follows_the_gap_reading():
+    by_code, points, frequency = part()
+    values = trim_bench.figures(by_code, points, frequency)
+    assert values["gain_step_c"] == pytest.approx(values["gain_gap_c"], rel=2e-3)
+
+
+def test_core_deck_tightens_reltol_before_the_first_point():
+    sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
+    control = trim_bench.core_deck("h", "n", "", sweeps).split(".control\n")[1].splitlines()
+    assert control[0] == "option reltol=0.0001"
+    assert control.index("op") > 0 and sum(line == "op" for line in control) == 4 * len(SWEEP)
+
+
+def test_mirror_deck_allows_more_iterations_before_the_first_point():
+    cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
+    switches = {bit: f"xmout_{bit}" for bit in range(12)}
+    control = trim_bench.mirror_deck("h", "n", switches, cores).split(".control\n")[1].splitlines()
+    assert control[0] == "option itl1=400" and control.index("op") > 0
+
+
+def test_core_deck_starts_inside_the_sweep():
+    sweeps = {temperature: SWEEP + 0.1 for temperature in trim_bench.TEMPERATURES}
+    text = trim_bench.core_deck("h", "n", "", sweeps)
+    start = float(next(line for line in text.splitlines() if line.startswith("vtbsource")).split()[-1])
+    assert start == pytest.approx(0.55)
+
+
+def test_mid_code_gain_of_a_slow_and_a_fast_part():
+    for scale in (1.1, 0.7):
+        by_code, points, frequency = part(nominal_code=OFFSET_MID, gain_scale=scale)
+        assert trim_bench.mid_code_gain(by_code, frequency) == pytest.approx(scale, rel=1e-9)
+    by_code, points, frequency = part(nominal_code=OFFSET_MID - 40, gain_scale=1.1)
+    values = trim_bench.figures(by_code, points, frequency)
+    assert values["gain_needed_mid_code"] == pytest.approx(trim_bench.mid_code_gain(by_code, frequency))
+    assert values["gain_needed_mid_code"] != pytest.approx(values["gain_ratio_needed"], rel=1e-3)
+
+
+def test_mid_code_gain_refuses_a_dead_or_missing_input():
+    by_code, points, frequency = part()
+    for broken in ({**by_code, 110.0: by_code[110.0] * 0}, {30.0: by_code[30.0]}, {**by_code, 30.0: by_code[30.0][:100]}):
+        with pytest.raises(BenchError):
+            trim_bench.mid_code_gain(broken, frequency)
+    for wrong in (0.0, -1e6, float("nan")):
+        with pytest.raises(BenchError):
+            trim_bench.mid_code_gain(by_code, wrong)
 
 
 def test_gain_leak_is_the_off_switch_currents_against_the_hot_output():
