@@ -24,6 +24,9 @@ COARSE_MODEL = "sky130_fd_pr__res_high_po_1p41"
 FINE_MODEL = "sky130_fd_pr__res_high_po_0p35"
 END_MODEL = "sky130_fd_pr__res_high_po_0p35"
 FINE_OHMS = 50e3
+# both coarse switch trees in series with the fine string at tt and 30 C; the top fine unit is
+# short by this much so that a coarse carry steps as far as a fine tap
+TREE_OHMS = 7.5e3
 END_PIECE_OHMS = 60e3
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -108,8 +111,10 @@ def build():
     lines.append(f"* fine string across the selected coarse unit, {fine_units} units of {FINE_OHMS / 1e3:g} kohm")
     fine_length = length_for(FINE_MODEL, FINE_OHMS)
     fine_nodes = ["fbot"] + [f"f{tap}" for tap in range(1, fine_units)] + ["ftop"]
-    for tap in range(fine_units):
+    for tap in range(fine_units - 1):
         lines.append(resistor(f"RF{tap}", fine_nodes[tap + 1], fine_nodes[tap], FINE_MODEL, fine_length))
+    top_length = length_for(FINE_MODEL, FINE_OHMS - TREE_OHMS)
+    lines.append(resistor(f"RF{fine_units - 1}", fine_nodes[-1], fine_nodes[-2], FINE_MODEL, top_length))
     lines.append("")
 
     coarse_bits = list(range(FINE_BITS, BITS))
