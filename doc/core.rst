@@ -123,8 +123,9 @@ VREF to VSS. Two switch trees on OFS[7:4] connect a fine string of 16 res_high_p
 50 kohm across the selected coarse unit, and a third tree on OFS[3:0] selects one fine tap for
 VTB. The fine string carries about 5 nA, so it loads the coarse unit by about 0.25 % and the drop
 across the coarse trees stays small against a fine unit. Every path passes the same number of
-switches, so the drop is the same at every coarse code, and the steps at the coarse boundaries
-are at most 1.25 times a fine step.
+switches, so the drop is the same at every coarse code. The fine current also flows through both
+coarse trees (about 7.5 kohm together at tt and 30 C), which made every coarse carry 1.2 times a
+fine step, so the top fine unit is shortened by that resistance (l=41.75 against 49.29).
 
 .. list-table::
    :header-rows: 1
@@ -133,16 +134,19 @@ are at most 1.25 times a fine step.
      - Value
      - Run
    * - step
-     - 0.242 to 0.255 mV mean, 0.227 to 0.311 mV between any two codes
-     - operating points of all 256 codes at -40, 27 and 125 C, tt, ss with high and ff with low
-       or nominal resistors
+     - 0.242 to 0.255 mV mean, 0.227 to 0.311 mV between any two codes before the top fine unit
+       was shortened; carries of 0.243 to 0.257 mV at 30 C after it (tt, ss with high and ff with
+       low resistors)
+     - operating points of all 256 codes at -40, 27, 30, 110 and 125 C, tt, ss with high and ff
+       with low or nominal resistors
    * - mid code
      - 0.4954 V at tt and 27 C with 1 kohm in series with VREF
      - as above
    * - leakage residue at 125 C
-     - 0.06 to 0.10 mV at tt, ff with low or nominal and ss with high resistors (0.49 to 0.60 mV
-       with the previous 256-tap string at tt and ff)
-     - departure of the mid code at 125 C from the line through -40 and 27 C
+     - 0.06 to 0.13 mV over all codes at tt, ss with high and ff with low, nominal and high
+       resistors, worst at fine taps 7 to 9 (0.49 to 0.60 mV with the previous 256-tap string at
+       tt and ff)
+     - departure of VTB at 125 C from the line through 30 and 110 C, operating points of the DAC
    * - reading change a code
      - 0.218 to 0.231 C tt, 0.230 to 0.241 C slow, 0.202 to 0.218 C fast
      - trim bench at tt, slow and fast, 16 mismatch samples each
