@@ -190,8 +190,9 @@ The whole runs of 16 samples (``signoff sim signoff/hadtsense.toml trim --corner
      - 802
      - 50
 
-The 48 samples of a CI run therefore need about 2,400 CPU s, against about 240 s a sample
-(11,500 s) in the first measured CI run. The longest single simulation is the core deck, at 34 CPU s
+One run of all 48 samples (``--corner tt,slow,fast -j 2 --samples 16``) then took 2,419 CPU s and
+21 minutes of wall time on two cores, against about 240 CPU s a sample (11,500 s) in the first
+measured CI run. The longest single simulation is the core deck, at 34 CPU s
 at slow. With the offset string and core of the saturated-tail design in place of the present ones,
 two samples at tt took 74 CPU s together.
 

@@ -155,8 +155,10 @@ figures. The gap must stay under 0.3 C and the range must reach from 0.65 or les
      - 0.209 to 0.221
      - 0.628 to 0.644, 1.517 to 1.542
 
-The trim bench rows are ``signoff sim signoff/hadtsense.toml trim --corner CORNER --samples 16``,
-in which each sample's mirror is fed with that sample's core current at 110 C. The worst gap,
+The trim bench rows are one run of ``signoff sim signoff/hadtsense.toml trim --corner tt,slow,fast
+--samples 16``, in which each sample's mirror is fed with that sample's core current at 110 C. With
+the offset code left at mid code the samples need 0.950 to 1.067 of the mid-code gain at tt, 1.202
+to 1.358 at slow and 0.683 to 0.766 at fast (gain_needed_mid_code), inside the range. The worst gap,
 0.221 C at slow, leaves 0.079 C to the limit. The top of the range is the tighter end: sample 15
 reaches 1.509 to 1.511 of the mid code at every corner, 0.6 % above 1.5, because its GAIN7 to
 GAIN10 groups carry 14.0 units together against 14.47 nominal (tt, from the legs of that sample).
