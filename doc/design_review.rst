@@ -54,9 +54,9 @@ built yet, and the row then also stands in signoff/pending.
      - Segmented gain: coarse binary unit legs and a fine binary sub-DAC spanning about two
        unit legs, so a carry error leaves overlap, never a gap.
      - gain_step row across every coarse carry, 16 seeds at three corners (trim bench), and
-       the startup row (met, 33.2 us at fast, -40 C). The gain_step row gives no value while
-       the tester rejects the samples on their offset ratio, and the trim bench's gain_gap_c
-       reads 0.201 to 0.221 C over 16 samples at tt, slow and fast (schematic).
+       the startup row (met, 33.2 us at fast, -40 C). The trim bench with the saturated-tail
+       core gives gain_step_c of 0.216 to 0.233 C over 16 samples at tt, slow and fast
+       (schematic).
    * - R6
      - A PMOS-input OTA cannot pull above its tail node (0.85 to 0.95 V at fast, 1.98 V, 125 C),
        while a balanced inverter switches at 0.9 to 1.0 V, so the oscillator can stall.
@@ -116,13 +116,13 @@ built yet, and the row then also stands in signoff/pending.
        gate. The off legs leak 22 pA at tt and 128 pA at ff (0.005 % of the oscillator current)
        at 125 C and code 0, from an operating point of the mirror at 1.8 V.
      - gain_step row at every corner (trim bench), and the trim bench's gain_leak_pct (up to
-       0.025 % at fast in 16 samples, schematic)
+       0.015 % at fast in 16 samples with the saturated-tail core, schematic)
    * - D3
      - At code 0 the mirror held 16 base units and a fine step of 1/64 unit, a gap
        of 0.091 % of I_osc, which reads 0.30 to 0.318 C at 125 C against 0.3 C.
      - Misses gain_step
-     - A base of 19 units, coarse groups and fine bits that fall short of binary at every carry
-       and a finest step of about 1/1550 of the output at code 0 (gain mirror design note).
-     - gain_step at every corner with 16 samples (trim bench's gain_gap_c while the tester rejects
-       the samples: 0.206 to 0.216 C at tt, 0.210 to 0.221 C at slow, 0.201 to 0.212 C at fast,
-       schematic). The range reaches 0.629 to 0.636 and 1.509 to 1.541 of the mid code.
+     - A base of 18 units, coarse groups and fine bits that fall short of binary at every carry
+       and a finest step of about 1/1470 of the output at code 0 (gain mirror design note).
+     - gain_step and gain_range at every corner with 16 samples, trim bench with the
+       saturated-tail core (schematic): 0.221 to 0.227 C and at least 1324 codes at tt, 0.225 to
+       0.233 C and 561 codes at slow, 0.216 to 0.223 C and 75 codes at fast.

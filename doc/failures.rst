@@ -277,18 +277,18 @@ out of the default 100 Newton iterations and fell back to dynamic gmin stepping,
 point converges directly in 2.4 s, and the currents agree with the gmin-stepped ones to 1e-5 of the
 smallest leg (slow, sample 1). The gain figures of all 16 slow samples moved by 1.2e-5 of their value at most.
 
-Gain range short at the passives crossings
-------------------------------------------
+Bottom of the gain range above the fastest sample's need
+--------------------------------------------------------
 
-The trim bench at the crossings (schematic, no mismatch) found parts needing 0.537 of the mid-code
-gain at ss_passives_low and 1.608 at ff_passives_high, against a range of 0.633 to 1.527. At typical
-passives the present core runs faster at ss than at ff (1.185 against 0.889 MHz at 30 C), and the
-passives crossings add the resistor and capacitor corners in the same direction, while the slow and
-fast sign-off corners set them against each other. With the saturated-tail core the spread shrinks
-(1.123 and 0.729 MHz), but ff_passives_high still asks 1.551, 108 codes beyond the top. The fix is
-open. The top of the range must reach about 1.6 of the mid code, which the groups below GAIN11 must
-carry, since the mid code is the base and GAIN11. GAIN10 cannot grow alone, because GAIN7 to GAIN9
-and the fine bits hold only 8.3 units beneath its 7.5, so GAIN7 to GAIN10 must be rescaled together
-with their overlaps kept. The new range is to be sized on the new core's 16-sample spread at every
-corner and on these crossings.
+With a base of 19 cells and GAIN11 of 11, code 0 gave 0.633 of the mid-code output (0.630 at the
+least with mismatch), and one fast sample of the saturated-tail core needed 0.628, so gain_range was
+missed there. The base now holds 18 cells and GAIN11 12, which keeps the mid code at 30 cells and
+puts code 0 at 0.600. The least significant step at code 0 grows by 19/18, and the overlap at the
+carry into GAIN11 falls from 4.8 to 3.8 units against 0.21 unit of mismatch. In the trim bench with
+the saturated-tail core (16 samples at tt, slow and fast, schematic) every sample was trimmed, the
+worst gain_margin_lsb is 75 at fast and the worst gain_step_c 0.233 C at slow.
 
+On the first core the passives crossings asked 0.537 of the mid code at ss_passives_low and 1.608 at
+ff_passives_high (trim bench, no mismatch, schematic), because that core ran faster at ss than at ff
+and the passives crossings add the resistor and capacitor corners to it. The figures of the
+crossings with the saturated-tail core are in the gain mirror note.

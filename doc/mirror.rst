@@ -6,7 +6,7 @@ whose output is set by the gain code. Every device on the mirror gate VPB is the
 a pfet_01v8_lvt of w=1 l=4 with a w=1 l=1 cascode on VPC, so that the ratio does not move with
 temperature or corner. The netlist is typed out by tools/gen_mirror.py.
 
-The input diode holds 38 cells and the output 19 base cells that are always on. At the mid code
+The input diode holds 38 cells and the output 18 base cells that are always on. At the mid code
 (2048, GAIN11 alone) the output holds 30 cells, so I_osc = 30/38 I_core = 0.789 I_core. Copies of
 VPB in the oscillator and comparator carry I_core times their width over 38.
 
@@ -17,7 +17,8 @@ Each leg is steered into IOSC or into VSS by a pair of minimum NMOS switches, so
 same load at every code. The coarse groups are unit cells. The fine bits are series stacks of unit
 cells, one stack carrying about 1/depth of a unit. The weights below are the switch currents of
 each leg with every leg on, at tt, 110 C and 1.8 V without mismatch (trim bench, mirror run,
-schematic), in units of a base cell.
+schematic), in units of a base cell, measured with a base of 19 cells and GAIN11 of 11. GAIN11 now
+holds 12 cells and the other legs are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -59,11 +60,12 @@ schematic), in units of a base cell.
      - 7 cells and a stack of two
      - 7.4731
    * - GAIN11
-     - 11 cells
-     - 11.0000
+     - 12 cells
+     - 12 (11.0000 with 11 cells)
 
-The fine bits add up to 1.33 units. Code 0 gives 0.633 of the mid-code output and code 4095 gives
-1.527, so the range covers 0.65 to 1.5 of the mid code.
+The fine bits add up to 1.33 units. By these weights code 0 gives 0.600 of the mid-code output and
+code 4095 gives 1.527, so the range covers 0.65 to 1.5 of the mid code and the 0.628 that the fastest
+mismatch sample of the saturated-tail core needs.
 
 Redundancy
 ----------
@@ -93,11 +95,11 @@ carry here therefore lands short of binary, so that a mismatch at the carry leav
      - 0.86 unit
      - 0.16 unit
    * - GAIN11
-     - 4.8 units
+     - 3.8 units
      - 0.21 unit
 
 The largest gap between neighbouring settings is then the least significant step at code 0, about
-1/1550 of the output there. The code is not monotonic at the carries, so the tester's gain search
+1/1470 of the output there. The code is not monotonic at the carries, so the tester's gain search
 must pick the code whose reading lies nearest the target rather than assume that the ratio rises
 with the code.
 
@@ -105,16 +107,54 @@ Results
 -------
 
 All figures are from the schematic at 1.8 V and 110 C. The gap is read as the change of the reading
-at 125 C through the nominal line, 0.329 C for each 0.1 % at f(125 C) = 1.423 MHz. The trim bench
-prints this reading as gain_gap_c, together with gain_gap_pct, gain_low and gain_high, before its
-offset search. On the present core the tester rejects every sample on its offset ratio, so the
-gain_step and gain_range rows themselves give no value, and the rows below are read from those
-figures. The gap must stay under 0.3 C and the range must reach from 0.65 or less to 1.5 or more.
+at 125 C through the nominal line, about 0.33 C for each 0.1 % at f(125 C) = 1.42 MHz, and must stay
+under 0.3 C. The range must reach the gain that every sample needs. The rows below are one run of
+``signoff sim signoff/hadtsense.toml trim --corner CORNER -j 2 --samples 16`` at each corner, with the
+saturated-tail core, its two-level offset string and this mirror (schematic).
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Corner
+     - gain_step_c (C)
+     - gain_margin_lsb
+     - Largest gap (% of I_osc)
+     - Range (of mid code)
+     - Gain needed
+   * - tt
+     - 0.221 to 0.227
+     - 1324 to 1783
+     - 0.0668 to 0.0687
+     - 0.596 to 0.604, 1.513 to 1.538
+     - 0.941 to 1.030
+   * - slow
+     - 0.225 to 0.233
+     - 561 to 972
+     - 0.0683 to 0.0705
+     - 0.596 to 0.605, 1.512 to 1.540
+     - 1.279 to 1.380
+   * - fast
+     - 0.216 to 0.223
+     - 75 to 378
+     - 0.0655 to 0.0676
+     - 0.597 to 0.604, 1.514 to 1.536
+     - 0.625 to 0.704
+
+Every sample of the three corners was trimmed. The worst step, 0.233 C at slow, leaves 0.067 C to
+the limit, and the nearest end of the range is the bottom at fast, 75 codes below the need of
+sample 5. These runs took 758 CPU s at fast and 1197 CPU s for tt and slow together.
+
+With a base of 19 cells and GAIN11 of 11, code 0 gave 0.633 of the mid code, and one fast sample of
+the saturated-tail core needed 0.628. The same mirror on the first core, whose offset path let the
+tester reject almost every sample, gave the gain figures below from the values that the trim bench
+prints before its offset search (gain_gap_pct, gain_gap_c, gain_low, gain_high). They are one run of
+``signoff sim signoff/hadtsense.toml trim --corner tt,slow,fast --samples 16`` and earlier runs of
+the mirror alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (base of 19 cells)
      - Corner
      - Largest gap (% of I_osc)
      - As a reading (C)
@@ -155,66 +195,51 @@ figures. The gap must stay under 0.3 C and the range must reach from 0.65 or les
      - 0.209 to 0.221
      - 0.628 to 0.644, 1.517 to 1.542
 
-The trim bench rows are one run of ``signoff sim signoff/hadtsense.toml trim --corner tt,slow,fast
---samples 16``, in which each sample's mirror is fed with that sample's core current at 110 C. With
-the offset code left at mid code the samples need 0.950 to 1.067 of the mid-code gain at tt, 1.202
-to 1.358 at slow and 0.683 to 0.766 at fast (gain_needed_mid_code), inside the range. The worst gap,
-0.221 C at slow, leaves 0.079 C to the limit. The top of the range is the tighter end: sample 15
-reaches 1.509 to 1.511 of the mid code at every corner, 0.6 % above 1.5, because its GAIN7 to
-GAIN10 groups carry 14.0 units together against 14.47 nominal (tt, from the legs of that sample).
-Fast sample 7 is the one part that the tester's offset search accepted (its offset code lies 59 codes
-beyond the range), and its rows read gain_step_c = 0.204 C and gain_margin_lsb = 96.6 for a needed
-gain of 0.667 of the mid code.
-
 The off legs leak 0.00088 % of I_osc through their switches at tt, code 0 and 125 C (trim bench,
-gain_leak_pct, no mismatch), and up to 0.0062 % at tt and 0.025 % at fast in the 16 samples.
+gain_leak_pct, no mismatch, base of 19 cells), and up to 0.015 % at fast in the 16 samples with the
+saturated-tail core.
 
 Crossing corners
 ----------------
 
 The trim bench was run once without mismatch at each crossing that the specification's ranges allow
-(``signoff sim benches/crossings.toml trim --corner NAME --samples 0``, schematic). The bench runs at
-the tester's 1.8 V and at its own temperatures whatever the corner, so the crossings differ from the
-sign-off corners in process and passives only. gain_needed_mid_code is the gain ratio that the part
-needs at 110 C with its offset code left at mid code.
+(``signoff sim benches/crossings.toml trim --corner NAME --samples 0``), with the saturated-tail core
+and this mirror (schematic). The bench runs at the tester's 1.8 V and at its own temperatures
+whatever the corner, so the crossings differ from the sign-off corners in process and passives only.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest gap (% of I_osc)
-     - As a reading (C)
-     - Range (of mid code)
+     - gain_step_c (C)
+     - gain_margin_lsb
      - freq_30c_mhz
-     - gain_needed_mid_code
+     - Gain needed
+     - offset_margin_lsb
    * - ss_cold
-     - 0.0642
-     - 0.211
-     - 0.633 to 1.527
-     - 1.185
-     - 0.860
+     - 0.227
+     - 1493
+     - 0.963
+     - 0.979
+     - 35.8
    * - ff_hot_low
-     - 0.0646
-     - 0.212
-     - 0.633 to 1.527
-     - 0.889
-     - 1.126
+     - 0.222
+     - 1604
+     - 1.082
+     - 1.003
+     - 30.3
    * - ss_passives_low
-     - 0.0627
-     - 0.206
-     - 0.633 to 1.526
-     - 1.840
-     - 0.537
+     - 0.224
+     - 311
+     - 1.316
+     - 0.686
+     - -88.8
    * - ff_passives_high
-     - 0.0660
-     - 0.217
-     - 0.633 to 1.527
-     - 0.629
-     - 1.608
+     - 0.224
+     - 708
+     - 0.836
+     - 1.337
+     - -47.2
 
-The step holds at every crossing. The range misses at both passives crossings, where the part needs
-0.537 and 1.608 of the mid code. The same commands were run with the PTAT generator, CS stage and
-offset string of the saturated-tail design in place of the present ones. The needs at the two
-passives crossings are then 0.867 and 1.428 at mid code, and the tester's arithmetic asks 1.551 at
-ff_passives_high, 108 codes beyond the top of the range (gain_margin_lsb = -108), while ss_cold and
-ff_hot_low keep 1,490 gain codes or more. The design failures record the cause.
+The mirror keeps its step and its range at every crossing. At both passives crossings the offset
+code that the part needs lies beyond the offset range, which the offset string has to answer.

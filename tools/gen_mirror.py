@@ -3,11 +3,12 @@ import argparse
 from pathlib import Path
 
 INPUT_UNITS = 38
-BASE_UNITS = 19
+BASE_UNITS = 18
 # coarse groups of GAIN7 to GAIN11 as (unit cells, pairs of cells in series); GAIN10 and GAIN11 fall
-# short of binary, so every coarse carry overlaps by more than four sigma of unit mismatch and code 0
-# sits at 0.63 of mid code; the pair in GAIN10 (about half a unit) lifts full scale to 1.52 of mid code
-COARSE_GROUPS = ((1, 0), (2, 0), (4, 0), (7, 1), (11, 0))
+# short of binary, so every coarse carry overlaps by more than four sigma of unit mismatch; the base
+# and GAIN11 make the mid code's 30 units, and a base of 18 puts code 0 at 0.60 of mid code, below the
+# fastest mismatch sample's need; the pair in GAIN10 (about half a unit) lifts full scale to 1.52
+COARSE_GROUPS = ((1, 0), (2, 0), (4, 0), (7, 1), (12, 0))
 FINE_BITS = 7
 BIAS_UNITS = 4
 # fine bits as (stacks, units in series), one stack carrying about 1/depth of a unit
