@@ -1,8 +1,9 @@
 """Trim ranges and steps of one corner and sample, from quasi-static runs over codes.
 
-Four runs, all at the tester's 1.8 V. The offset DAC alone, at mid code, gives every tap of its
-string at each temperature. Its code bits and tap nodes are read from its netlist, and its step
-and mid-code voltage from that run, so a new string needs no change here. Core and mirror at mid
+Four runs, all at the tester's 1.8 V. The offset DAC alone, with one operating point for each
+coarse code, gives every tap of the fine string across each coarse unit at each temperature. Its
+code bits and fine taps are read from its netlist, and its step and mid-code voltage from that run,
+so a new string needs no change here. Core and mirror at mid
 codes, wired as in the top level with VTB from a source and the ramp node held at mid-ramp so that
 the current into it is I_osc, are swept in VTB over the span of those taps at each temperature, and
 the DAC's voltages are looked up on that sweep. VTB drives only a MOS gate, so the source stands in
@@ -67,31 +68,38 @@ def driver(name, level):
 
 
 def dac_taps(netlist_text):
-    """Code bits and tap nodes of hadt_dac, as its netlist has them.
+    """Code bits and fine-string taps of hadt_dac, as its netlist has them.
 
-    The tap of code N is the string node tapN, and the DAC must have one for every code of its bits,
-    as many as the tester's arithmetic counts."""
+    The code splits into coarse units and the taps of the fine string (fbot, f1, f2 and so on), and
+    the DAC must have every tap of its fine bits and as many codes as the tester's arithmetic counts."""
     found = re.search(r"(?ms)^\.subckt hadt_dac\s+(.*?)$(.*?)^\.ends", netlist_text)
     if not found:
         raise BenchError("no hadt_dac in the netlist")
     bits = sorted(int(pin[3:]) for pin in found[1].split() if re.fullmatch(r"OFS\d+", pin, re.I))
     if not bits or bits != list(range(len(bits))):
         raise BenchError(f"offset pins OFS{bits} are not a run of bits from 0")
-    taps = set()
+    if 2 ** len(bits) != OFFSET_CODES:
+        raise BenchError(f"hadt_dac has {2 ** len(bits)} codes against {OFFSET_CODES} in the tester's arithmetic")
+    nodes = set()
     for line in found[2].splitlines():
         if line.strip()[:1] in ("", "*"):
             continue
-        taps.update(int(word[3:]) for word in line.split("$")[0].split()[1:] if re.fullmatch(r"tap\d+", word, re.I))
-    codes = 2 ** len(bits)
-    if taps != set(range(codes)):
-        raise BenchError(f"hadt_dac has {len(taps)} tap nodes against {codes} codes, or a gap in them")
-    if codes != OFFSET_CODES:
-        raise BenchError(f"hadt_dac has {codes} codes against {OFFSET_CODES} in the tester's arithmetic")
-    return len(bits), codes
+        nodes.update(word.lower() for word in line.split("$")[0].split()[1:])
+    taps = sorted(int(node[1:]) for node in nodes if re.fullmatch(r"f\d+", node))
+    fine_bits = len(taps + [0]).bit_length() - 1
+    if "fbot" not in nodes or taps != list(range(1, 1 << fine_bits)) or fine_bits >= len(bits):
+        raise BenchError(f"hadt_dac has fine taps {taps} and fbot {'fbot' in nodes}, not a whole fine string")
+    return len(bits), fine_bits
 
 
-def offset_deck(header, netlist, bits, codes):
-    """The DAC alone at mid code, one operating point a temperature, printing every tap and VTB."""
+def fine_nodes(fine_bits):
+    return ["fbot"] + [f"f{tap}" for tap in range(1, 1 << fine_bits)]
+
+
+def offset_deck(header, netlist, bits, fine_bits):
+    """The DAC alone, one operating point a coarse code and temperature, printing VTB and every fine tap.
+
+    The fine code stays at mid code's, so the fine tree adds the same offset at every operating point."""
     lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
              "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
     for bit in range(bits):
@@ -99,9 +107,13 @@ def offset_deck(header, netlist, bits, codes):
     ports = " ".join(f"ofs{bit}" for bit in range(bits))
     lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
               "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
-    taps = " ".join(f"v(xdac.tap{tap})" for tap in range(codes))
+    taps = " ".join(f"v(xdac.{node})" for node in fine_nodes(fine_bits))
     for temperature in TEMPERATURES:
-        lines += [f"option temp={temperature:g}", "op", f"echo temperature {temperature:g}", f"print v(vtb) {taps}"]
+        lines.append(f"option temp={temperature:g}")
+        for coarse in range(OFFSET_CODES >> fine_bits):
+            code = coarse << fine_bits | OFFSET_MID & (1 << fine_bits) - 1
+            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else TRIM_VDD}" for bit in range(fine_bits, bits)]
+            lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -239,33 +251,37 @@ def gain_probes():
     return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
-def offset_voltages(text, codes=OFFSET_CODES):
-    """VTB of every code and temperature: the tap voltages, moved by the tree's own offset at mid code.
+def offset_voltages(text, fine_bits):
+    """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
 
-    The switch tree carries no current but leakage, so it adds the same small offset to whichever tap
-    it selects. That offset is read at mid code and applied to every tap."""
-    voltages, temperature, taps = {}, None, {}
-
-    def close():
-        if temperature is None:
-            return
-        if sorted(taps) != list(range(-1, codes)):
-            raise BenchError(f"{len(taps) - 1} taps read at {temperature:g} C against {codes} codes")
-        values = np.array([taps[code] for code in range(codes)])
-        voltages[temperature] = values + taps[-1] - values[OFFSET_MID]
-
+    The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
+    tap it selects. That offset is read at mid code and applied to every tap."""
+    fine_codes, coarse_codes = 1 << fine_bits, OFFSET_CODES >> fine_bits
+    blocks, key = {}, None
     for line in text.splitlines():
-        if line.startswith("temperature "):
-            close()
-            temperature, taps = float(line.split()[1]), {}
+        found = re.match(r"^temperature (\S+) coarse (\d+)\s*$", line.strip())
+        if found:
+            key = (float(found[1]), int(found[2]))
+            blocks[key] = {}
             continue
-        found = re.match(r"^v\((vtb|xdac\.tap(\d+))\)\s*=\s*(\S+)", line.strip(), re.I)
-        if found and temperature is not None:
-            taps[-1 if found[1].lower() == "vtb" else int(found[2])] = float(found[3])
-    close()
-    missing = [value for value in TEMPERATURES if value not in voltages]
-    if missing:
-        raise BenchError(f"no taps read at {missing}")
+        found = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)", line.strip(), re.I)
+        if found and key is not None:
+            blocks[key][found[1].lower()] = float(found[2])
+
+    voltages = {}
+    names = ["vtb"] + [f"xdac.{node}" for node in fine_nodes(fine_bits)]
+    for temperature in TEMPERATURES:
+        values = np.zeros(OFFSET_CODES)
+        for coarse in range(coarse_codes):
+            block = blocks.get((temperature, coarse))
+            if block is None:
+                raise BenchError(f"no taps read at coarse code {coarse} and {temperature:g} C")
+            missing = [name for name in names if name not in block]
+            if missing:
+                raise BenchError(f"{', '.join(missing)} not read at coarse code {coarse} and {temperature:g} C")
+            values[coarse * fine_codes:(coarse + 1) * fine_codes] = [block[f"xdac.{node}"] for node in fine_nodes(fine_bits)]
+        mid = blocks[(temperature, OFFSET_MID >> fine_bits)]
+        voltages[temperature] = values + mid["vtb"] - values[OFFSET_MID]
     for temperature, values in voltages.items():
         if not np.all(np.diff(values) > 0):
             raise BenchError(f"the offset taps are not monotonic at {temperature:g} C")
@@ -480,8 +496,8 @@ def main():
     try:
         step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else TRAN[0]
         cells = Path(netlist).read_text()
-        bits, codes = dac_taps(cells)
-        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist, bits, codes)), codes)
+        bits, fine_bits = dac_taps(cells)
+        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist, bits, fine_bits)), fine_bits)
         points = read_points(run(folder, "core", core_deck(header, netlist, mid_code_mirror(cells), sweep_voltages(voltages))))
         by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
                    for temperature in TEMPERATURES}

@@ -126,76 +126,90 @@ def test_decks_read_the_header_and_netlist():
     sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
     cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
     switches = {bit: f"xmout_{bit}" for bit in range(12)}
-    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 256),
+    for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 4),
                  trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps),
                  trim_bench.mirror_deck("/run/header.spice", "/run/cells.spice", switches, cores),
                  trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
         assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
 
 
-def tap_listing(temperatures, shift=0.0, taps=256):
+def tap_listing(temperatures, shift=0.0, coarse_codes=16, drop=None):
+    """DAC listing of a string of 0.5 mV steps from 0.38 V, with the fine tree offset by shift."""
     lines = []
     for temperature in temperatures:
-        lines.append(f"temperature {temperature:g}")
-        lines.append(f"v(vtb) = {0.38 + 128 * 0.5e-3 + shift:.9e}")
-        lines += [f"v(xdac.tap{tap}) = {0.38 + tap * 0.5e-3:.9e}" for tap in range(taps)]
+        for coarse in range(coarse_codes):
+            lines.append(f"temperature {temperature:g} coarse {coarse}")
+            lines.append(f"v(vtb) = {0.38 + (coarse * 16) * 0.5e-3 + shift:.9e}")
+            for fine, node in enumerate(trim_bench.fine_nodes(4)):
+                if node != drop:
+                    lines.append(f"v(xdac.{node}) = {0.38 + (coarse * 16 + fine) * 0.5e-3:.9e}")
     return "\n".join(lines)
 
 
 def test_offset_voltages_carry_the_tree_offset():
-    voltages = trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, shift=-2e-4))
+    voltages = trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, shift=-2e-4), 4)
     assert voltages[125.0][0] == pytest.approx(0.38 - 2e-4)
     assert voltages[30.0][255] == pytest.approx(0.38 + 255 * 0.5e-3 - 2e-4)
+    assert voltages[30.0][129] - voltages[30.0][128] == pytest.approx(0.5e-3)
 
 
 def test_offset_voltages_with_a_missing_tap_or_temperature_fail():
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, taps=255))
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, coarse_codes=15), 4)
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]))
-
-
-def test_offset_voltages_read_as_many_taps_as_the_dac_has():
-    listing = tap_listing(trim_bench.TEMPERATURES, taps=256)
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES, drop="f7"), 4)
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(listing, codes=128)
+        trim_bench.offset_voltages(tap_listing(trim_bench.TEMPERATURES[:3]), 4)
+
+
+def test_offset_voltages_that_turn_back_fail():
+    text = tap_listing(trim_bench.TEMPERATURES).replace(f"v(xdac.f3) = {0.38 + 3 * 0.5e-3:.9e}",
+                                                        f"v(xdac.f3) = {0.38 + 1.5 * 0.5e-3:.9e}")
     with pytest.raises(BenchError):
-        trim_bench.offset_voltages(listing, codes=512)
-    with pytest.raises(BenchError):
-        trim_bench.offset_voltages(listing.replace("v(xdac.tap17) =", "v(xdac.tap300) ="))
+        trim_bench.offset_voltages(text, 4)
 
 
-def dac(bits=8, taps=None, comment="* tap999 is not a node"):
-    """A DAC netlist in the form of tools/gen_dac.py: a string of taps and a switch tree."""
-    taps = range(2**bits) if taps is None else taps
-    pins = " ".join(f"OFS{bit}" for bit in range(bits))
-    lines = ["* hadt_dac", f".subckt hadt_dac VDD VSS VREF {pins} VTB", comment,
-             "XRTOP0 VREF top1 VSS sky130_fd_pr__res_high_po_0p35 l=40.00"]
-    lines += [f"XRU{tap} tap{tap} tap{tap - 1} VSS sky130_fd_pr__res_high_po_5p73 l=4.20" for tap in taps if tap]
-    lines += [f"XMS0_{tap} sel1_{tap // 2} OFS0 tap{tap} VSS {NFET} $ tap{tap + 1000} in a comment" for tap in taps]
-    return "\n".join(lines + [".ends hadt_dac", ".subckt hadt_other A tap900", ".ends hadt_other", ""])
-
-
-def test_dac_taps_come_from_the_netlist():
-    assert trim_bench.dac_taps(dac()) == (8, 256)
-    assert trim_bench.dac_taps(Path("spice/hadt_dac.spice").read_text()) == (8, 256)
-
-
-def test_dac_with_a_missing_tap_or_another_code_count_fails():
-    for netlist in (dac().replace(" tap77 ", " mid77 "), dac(taps=range(257)), dac(bits=7),
-                    dac(bits=9), dac().replace("OFS3 ", "OFS9 ", 1), "* no dac\n"):
+def test_offset_voltages_read_as_many_fine_taps_as_the_dac_has():
+    listing = tap_listing(trim_bench.TEMPERATURES)
+    assert len(trim_bench.offset_voltages(listing, 4)[30.0]) == 256
+    for fine_bits in (3, 5):
         with pytest.raises(BenchError):
-            trim_bench.dac_taps(netlist)
+            trim_bench.offset_voltages(listing, fine_bits)
 
 
-def test_offset_deck_prints_every_tap_and_drives_the_mid_code():
-    text = trim_bench.offset_deck("h", "n", 8, 256)
-    printed = [line for line in text.splitlines() if line.startswith("print v(vtb)")]
-    assert len(printed) == len(trim_bench.TEMPERATURES)
-    assert all(line.split()[-1] == "v(xdac.tap255)" and len(line.split()) == 258 for line in printed)
+def test_offset_deck_steps_the_coarse_bits_only():
+    text = trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 4)
+    assert text.count("\nop\n") == 16 * len(trim_bench.TEMPERATURES)
+    assert "alter vofs0" not in text and "alter vofs3" not in text and "alter vofs7 dc=1.8" in text
+    assert "v(xdac.fbot)" in text and "v(xdac.f15)" in text and "v(xdac.f16)" not in text
     levels = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("vofs")}
     assert levels["vofs7"] == 0 and all(levels[f"vofs{bit}"] > 0 for bit in range(7))
     assert "vofs8" not in levels
+
+
+def dac(bits=8, fine_bits=4, comment="* f99 is not a node", drop=None):
+    """A DAC netlist in the form of tools/gen_dac.py: coarse units and a fine string with its taps."""
+    pins = " ".join(f"OFS{bit}" for bit in range(bits))
+    lines = ["* hadt_dac", f".subckt hadt_dac VDD VSS VREF {pins} VTB", comment,
+             "XRC0 c1 c0 VSS sky130_fd_pr__res_high_po_1p41 l=7.48"]
+    nodes = trim_bench.fine_nodes(fine_bits) + ["ftop"]
+    lines += [f"XRF{tap} {nodes[tap + 1]} {nodes[tap]} VSS sky130_fd_pr__res_high_po_0p35 l=49.29 $ f{tap + 100}"
+              for tap in range(len(nodes) - 1)]
+    text = "\n".join(lines + [".ends hadt_dac", ".subckt hadt_other A f40", ".ends hadt_other", ""])
+    return text if drop is None else text.replace(f" {drop} ", " gap ")
+
+
+def test_dac_taps_come_from_the_netlist():
+    assert trim_bench.dac_taps(dac()) == (8, 4)
+    assert trim_bench.dac_taps(dac(fine_bits=3)) == (8, 3)
+    assert trim_bench.dac_taps(Path("spice/hadt_dac.spice").read_text()) == (8, 4)
+
+
+def test_dac_with_a_missing_tap_or_another_code_count_fails():
+    for netlist in (dac(drop="f7"), dac(drop="fbot"), dac(bits=7), dac(bits=9),
+                    dac().replace("OFS3 ", "OFS9 ", 1), "* no dac\n"):
+        with pytest.raises(BenchError):
+            trim_bench.dac_taps(netlist)
 
 
 def sweep(current):
@@ -312,8 +326,8 @@ def test_gain_gap_finds_a_short_carry(bit):
 
 def test_gain_gap_as_a_reading_at_the_nominal_hot_frequency():
     hot = F_27 * (125.0 - T_0N) / (27.0 - T_0N)
-    # 0.1 % of charge time at 1.4231 MHz, less the fixed delay's 0.33 % of the period
-    assert trim_bench.gap_reading(0.1, hot) == pytest.approx(0.32857, abs=2e-5)
+    # 0.1 % of charge time at 1.4212 MHz reads 0.3307 C on the line, less the fixed delay's 0.24 %
+    assert trim_bench.gap_reading(0.1, hot) == pytest.approx(0.32988, abs=2e-5)
     assert trim_bench.gap_reading(0.2, hot) == pytest.approx(2 * trim_bench.gap_reading(0.1, hot))
     points = gain_points(3e-6)
     _, values = trim_bench.gain_figures(points)
