@@ -221,25 +221,25 @@ whatever the corner, so the crossings differ from the sign-off corners in proces
      - 1493
      - 0.963
      - 0.979
-     - 35.8
+     - 35.9
    * - ff_hot_low
      - 0.222
-     - 1604
-     - 1.082
-     - 1.003
-     - 30.3
+     - 1615
+     - 1.080
+     - 1.005
+     - 30.2
    * - ss_passives_low
      - 0.224
-     - 311
-     - 1.316
-     - 0.686
-     - -88.8
+     - 314
+     - 1.314
+     - 0.687
+     - -87.8
    * - ff_passives_high
      - 0.224
      - 708
      - 0.836
      - 1.337
-     - -47.2
+     - -46.8
 
 The mirror keeps its step and its range at every crossing. At both passives crossings the offset
 code that the part needs lies beyond the offset range, which the offset string has to answer.
