@@ -308,11 +308,12 @@ start-up transient of 1,403 s and a trim sample of 497 s of wall time.
 Trim bench
 ----------
 
-A sample of the trim bench runs four ngspice decks at 1.8 V: the offset DAC alone (four operating
-points), core and mid-code mirror over VTB (36 operating points), the whole mirror over gain codes
-(seven operating points) and one 8 us transient of core, mirror and oscillator at mid codes on a
-10 ns step limit. The decks of sample 1 of each corner were rerun one after another under
-``/usr/bin/time`` (schematic), while other simulations shared the machine.
+A sample of the trim bench runs four ngspice decks at 1.8 V: the offset DAC alone, core and mid-code
+mirror over VTB (36 operating points), the whole mirror over gain codes (seven operating points) and
+one 8 us transient of core, mirror and oscillator at mid codes on a 10 ns step limit. The figures
+below are of the first core and its 256-tap string (four DAC operating points). The decks of sample 1
+of each corner were rerun one after another under ``/usr/bin/time`` (schematic), while other
+simulations shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +381,9 @@ The whole runs of 16 samples (``signoff sim signoff/hadtsense.toml trim --corner
 One run of all 48 samples (``--corner tt,slow,fast -j 2 --samples 16``) then took 2,419 CPU s and
 21 minutes of wall time on two cores, against about 240 CPU s a sample (11,500 s) in the first
 measured CI run. The longest single simulation is the core deck, at 34 CPU s
-at slow. With the offset string and core of the saturated-tail design in place of the present ones,
-two samples at tt took 74 CPU s together.
+at slow. With the saturated-tail core, its two-level offset string and the mirror of 18 base cells,
+16 samples took 758 CPU s at fast and 32 samples 1197 CPU s at tt and slow, about 47 and 37 CPU s a
+sample.
 
 The transient gives only the charge per period Q, which turns currents into frequencies. The offset
 ratio does not depend on Q, because Q cancels in the ratio of charge times, and neither does the gain
