@@ -21,10 +21,33 @@ XRR11 rr10 rr11 VSS sky130_fd_pr__res_high_po_1p41 l=90
 XRR12 rr11 VSS VSS sky130_fd_pr__res_high_po_1p41 l=90
 
 * nmos bias
-* every pmos source is a w=16 l=4 unit with a w=16 l=2 cascode from vpc
-XMPN xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit
-XMPNC vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, l=2 so that the copies follow vdd as little as the replica
-XMNB vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ nmos unit, wide and short so that every tail keeps 50 mV over its saturation voltage
+* every pmos source is a w=16 l=4 unit with a w=16 l=2 cascode from vpc.
+* eight unit branches in parallel set vnb. one branch alone set every nmos sink against the pmos units and
+* carried 58 % of the mismatch variance of t_0, and copies at the unit density average it without moving vnb
+XMPN_1 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit, one of eight
+XMPN_2 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPN_3 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPN_4 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPN_5 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPN_6 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPN_7 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPN_8 xmpns VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpn_1
+XMPNC_1 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode, l=2 so that the copies follow vdd as little as the replica
+XMPNC_2 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMPNC_3 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMPNC_4 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMPNC_5 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMPNC_6 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMPNC_7 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMPNC_8 vnb vpc xmpns VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmpnc_1
+XMNB_1 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ nmos unit, wide and short so that every tail keeps 50 mV over its saturation voltage
+XMNB_2 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
+XMNB_3 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
+XMNB_4 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
+XMNB_5 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
+XMNB_6 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
+XMNB_7 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
+XMNB_8 vnb vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ as xmnb_1
 
 * pmos cascode bias
 XMNP xmnpd vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
@@ -58,10 +81,20 @@ XMB1p v1 v1 s1 s1 sky130_fd_pr__pfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 p
 XMS1 v1 vnb VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ one unit sink
 
 * boost reference
-* the lvt diode drives standard sinks, so their current grows faster than the unit when hot
-XMXP xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ one unit source
-XMXPC vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
-XMX vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1 $ narrow lvt diode, w sets the boost's rise over temperature
+* the lvt diode drives standard sinks, so their current grows faster than the unit when hot.
+* four unit branches in parallel halve the offset of the diode and its source at the same density
+XMXP_1 xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ one unit source
+XMXP_2 xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmxp_1
+XMXP_3 xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmxp_1
+XMXP_4 xmxps VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmxp_1
+XMXPC_1 vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ unit cascode
+XMXPC_2 vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmxpc_1
+XMXPC_3 vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmxpc_1
+XMXPC_4 vx vpc xmxps VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ as xmxpc_1
+XMX_1 vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1 $ narrow lvt diode, w sets the boost's rise over temperature
+XMX_2 vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1 $ as xmx_1
+XMX_3 vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1 $ as xmx_1
+XMX_4 vx vx VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98 nf=1 $ as xmx_1
 
 * pair 2, nmos, the main lift and convex term
 * the tail is saturated, so vtb reaches v2 as an offset. the boost adds the same current to xmb2 and to
