@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff curvature poly-study codes clean
+.PHONY: all run test pytest signoff curvature poly-study offset-spread codes clean
 
 all: run
 
@@ -23,6 +23,9 @@ curvature:
 
 poly-study:
 	$(PYTHON) tools/poly_study.py build/poly_study
+
+offset-spread:
+	$(PYTHON) tools/offset_spread.py build/offset_spread
 
 codes:
 	$(PYTHON) tools/gen_bench_codes.py

@@ -388,6 +388,68 @@ missed. The nominal part at tt needs code 128 whatever the string's centre, beca
 frozen from it at mid code. A larger step would break the 0.25 C aim, so the spread itself has to shrink: larger
 pair and boost devices for less offset, or a higher slope, which shrinks every spread in degrees.
 
+Offset spread set by the NMOS bias
+----------------------------------
+
+This is the third attempt at the offset range, after the triode-tail core and the 0.25 mV string
+on the saturated-tail core. Gate shifts of every device of the core, weighted with the kit's
+threshold mismatch (``make offset-spread``, tt, schematic), put the sigma of T_0 at 7.87 C, of
+which 58 % of the variance came from the single NMOS bias diode (4.80 C) and its unit source
+(3.55 C). Each pair and boost device, the remedy named in the previous note, held at most 4 %. Every pair splits its tail as a difference of NMOS and PMOS units, so the offset of the
+one diode that set every sink moved all three pair ratios together.
+
+The bias is now eight whole branches of a unit source, its cascode and an NMOS diode in parallel,
+and the boost reference four. Every device keeps its size and current density, so the nominal
+core current is unchanged and the tt part still needs code 128.06 (trim bench, ``--samples 0``).
+The estimate fell to 5.35 C, and the trim bench (16 mismatch samples a corner, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - One bias branch
+     - Eight bias branches
+   * - sigma of T_0 at mid code, tt / slow / fast
+     - 7.13 / 7.66 / 6.39 C
+     - 4.06 / 4.14 / 3.76 C
+   * - untrimmed offset code, tt
+     - 65.0 to 208.3
+     - 96.6 to 201.6
+   * - untrimmed offset code, slow
+     - 88.1 to 223.0
+     - 121.8 to 214.3
+   * - untrimmed offset code, fast
+     - 91.1 to 263.8
+     - 136.9 to 255.7
+   * - offset_step, worst
+     - 0.241 C
+     - 0.241 C
+   * - gain_range at fast, worst
+     - -25.8 LSB
+     - 20.2 LSB
+   * - supply current at tt
+     - 29.5 uA
+     - 39.6 uA
+
+The offset range is still missed by 0.75 code at fast sample 11, which is the highest sample at
+every corner. The nominal parts need codes 151 at slow and 168 at fast, against 128 at tt, and at
+fast most of that offset comes from the gain mirror's ratio rising with temperature (core note).
+A new netlist draws new samples, because the kit draws mismatch instance by instance, so the two
+columns compare spreads and not single parts.
+
+Three ways of enlarging single devices were tried on operating points and the core_linearity bench
+(schematic) and dropped, because a change of length moves the threshold:
+
+#. Stacks of two by two unit devices in series and parallel, at the unit's W/L, moved the
+   intercept of I_core at tt by +15 C (bias source), -1.2 C (bias diode), -7.6 C (pair 1 dense
+   side), +8.9 C (boost diode), -10 C (pair 3 source) and -3.0 C (pair 3 boost sinks).
+#. Pair 1 at w=14 l=2 for all eighteen devices raised the nonlinearity to 0.668, 0.482 and
+   0.910 C at tt, slow and fast, and a stacked pair 1 sink raised it to 0.351, 0.386 and 0.363 C.
+#. Pair 3 at twice W and L kept the nonlinearity (0.265, 0.251 and 0.296 C) and took 0.3 C off the
+   estimate, but moved the intercept by -2.6 C, about 16 codes. With the wide side at 1.41 and
+   the dense side at 2 times W and L the intercept held, but the nonlinearity rose to 0.410, 0.424
+   and 0.398 C.
+
 Fast corner beyond the gain range
 ---------------------------------
 

@@ -75,8 +75,9 @@ Two commands run the main job and the tests:
 On a fresh machine `bash .ci/run` installs the Python packages that the project uses (NumPy and
 pytest) and then runs `make test`.
 
-`make curvature` prints the core's curvature hand model, and `make poly-study` compares
-res_high_po with res_generic_po in the core.
+`make curvature` prints the core's curvature hand model, `make poly-study` compares
+res_high_po with res_generic_po in the core, and `make offset-spread` ranks the core's devices by
+their share in the mismatch spread of T_0.
 
 ## Required tools
 
