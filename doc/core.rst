@@ -85,13 +85,15 @@ named.
      - 39.6 uA (29.5 uA with one NMOS bias branch and one boost reference)
      - current bench at tt
    * - frequency change over 1.62 to 1.98 V
-     - 0.283 C at 27 C, and 0.200 % of f at 125 C read from the three supply runs of the same
-       bench with ``--at temp=125`` (0.266 % before the cascode on the bias sink)
-     - supply bench at tt
+     - 0.268 C at 27 C, and 0.156 % of f at 125 C read from the three supply runs of the same
+       bench with ``--at temp=125`` (0.283 C and 0.200 % with one NMOS bias branch, 0.266 % at
+       125 C before the cascode on the bias sink)
+     - supply bench at tt, 2.5 ns step, not repeated on a finer step
    * - I_core change over 1.62 to 1.98 V at 125 C
      - 0.135 % tt, 0.172 % ff with low passives (0.210 % and 0.253 % before the cascode on the
        bias sink)
-     - core with the DAC at mid code and the mirror's input as load, DC sweep of VDD
+     - core with the DAC at mid code and the mirror's input as load, DC sweep of VDD, with one
+       NMOS bias branch
 
 The transient figures were checked on a step four times finer at the corner with the least
 margin. The core_loop overshoot at fast went from 1.2e-5 % on the 10 ns step to 1.6e-7 % on a
