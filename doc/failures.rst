@@ -395,13 +395,14 @@ This is the third attempt at the offset range, after the triode-tail core and th
 on the saturated-tail core. Gate shifts of every device of the core, weighted with the kit's
 threshold mismatch (``make offset-spread``, tt, schematic), put the sigma of T_0 at 7.87 C, of
 which 58 % of the variance came from the single NMOS bias diode (4.80 C) and its unit source
-(3.55 C). Each pair and boost device, the remedy named in the previous note, held at most 4 %. Every pair splits its tail as a difference of NMOS and PMOS units, so the offset of the
-one diode that set every sink moved all three pair ratios together.
+(3.55 C). Each pair and boost device, the remedy named in the previous note, held at most 4 %.
+Every pair splits its tail as a difference of NMOS and PMOS units, so the offset of the one diode
+that set every sink moved all three pair ratios together.
 
 The bias is now eight whole branches of a unit source, its cascode and an NMOS diode in parallel,
 and the boost reference four. Every device keeps its size and current density, so the nominal
 core current is unchanged and the tt part still needs code 128.06 (trim bench, ``--samples 0``).
-The estimate fell to 5.35 C, and the trim bench (16 mismatch samples a corner, schematic) gave:
+The estimate from gate shifts fell to 5.35 C, and the trim bench (16 mismatch samples a corner, schematic) gave:
 
 .. list-table::
    :header-rows: 1
