@@ -99,7 +99,7 @@ The transient figures were checked on a step four times finer at the corner with
 margin. The core_loop overshoot at fast went from 1.2e-5 % on the 10 ns step to 1.6e-7 % on a
 2.5 ns step, and the core_startup error at slow with a 1 us ramp from 9.7e-4 % on the 20 ns step
 to 1.0e-3 % on a 5 ns step, against the limits of 10 % and 1 %. With one NMOS bias branch the
-start-up error there was 7.0e-7 %. I_core now dips 2.0 % below its final value 4 us after the
+start-up error there was 7.0e-7 %. I_core now lies 2.0 % below its final value 4 us after the
 ramp and rises back, where the single branch approached from above (8.7e-7 % in a run of the same
 bench on the earlier netlist), and the cause has not been traced.
 
