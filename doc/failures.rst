@@ -495,3 +495,26 @@ On the first core the passives crossings asked 0.537 of the mid code at ss_passi
 ff_passives_high (trim bench, no mismatch, schematic), because that core ran faster at ss than at ff
 and the passives crossings add the resistor and capacitor corners to it. The figures of the
 crossings with the saturated-tail core are in the gain mirror note.
+
+Sweep point 37 ppm off after gmin stepping
+------------------------------------------
+
+With the DAC step raised to 0.28 mV the VTB sweep of the trim bench grew by 12 %, and at the slow
+corner one mismatch sample was refused because its fit missed a point by 2.1 ppm. Nine and eleven
+points with polynomials of degree six and eight gave the same kind of refusal in another sample
+(5.9 ppm). Fitting with each point left out showed one operating point at 30 C lying 37 ppm off a
+curve through the other ten, whose own residues were under 0.01 ppm. Its dynamic gmin stepping had
+failed, and true gmin stepping stopped within the reltol of 1e-4, which on 3 uA allows up to
+100 ppm. With reltol 1e-6 on the sweep the same deck fits every point within 0.002 ppm, and the
+48 samples of tt, slow and fast all passed with nine points and degree six.
+
+Offset step raised to use the range
+-----------------------------------
+
+After the top fine unit was shortened (design review, E2), the worst offset_step of 48 samples
+was 0.212 C while one fast sample needed code 255.4, 0.4 code beyond the range (trim bench, 16
+samples a corner, schematic, with the eight-branch bias). The step was raised from 0.25 to 0.28 mV,
+which widens the range by 12 % and keeps every code under the 0.25 C aim. The saturation margins
+of the core at 1.62 V moved by at most 1 mV at the new ends of the range (operating points at tt,
+ss and ff, -40 and 125 C). The same 48 samples then needed codes 104.5 to 241.7 and gave
+offset_step of at most 0.237 C at slow and offset_range of at least 13.3 codes at fast.

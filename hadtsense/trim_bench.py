@@ -38,7 +38,7 @@ SWEEP_MARGIN = 0.02
 FIT_DEGREE = 6
 # 2 ppm is 0.0005 C at 125 C
 FIT_TOLERANCE = 2e-6
-SWEEP_RELTOL = 1e-4
+SWEEP_RELTOL = 1e-6
 MIRROR_ITERATIONS = 400
 # the charge per period only has to hold a gain code to a few codes, so five periods are enough;
 # the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
@@ -183,8 +183,8 @@ def core_deck(header, netlist, mirror, sweeps):
              f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
              "xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
              f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
-    # the default reltol let one operating point in a sweep settle 5 ppm off the others, more than
-    # the fit allows, and the tighter one costs no more iterations here
+    # a reltol of 1e-3, and later 1e-4, let one operating point in a sweep settle 5 to 37 ppm off
+    # the others after gmin stepping, more than the fit allows
     control = [f"option reltol={SWEEP_RELTOL:g}"]
     # each operating point starts afresh: a dc sweep from the last solution took longer here
     for temperature in TEMPERATURES:

@@ -12,7 +12,7 @@ BITS = 8
 FINE_BITS = 4
 VREF = 0.6
 MID_VOLTS = VTB_MID
-STEP_VOLTS = 0.25e-3
+STEP_VOLTS = 0.28e-3
 STRING_CURRENT = 2.0e-6
 
 # head and resistance a micron of length at 27 C, as the kit's models simulate them
