@@ -350,7 +350,7 @@ def test_trimmed_gain_step_follows_the_gap_reading():
 def test_core_deck_tightens_reltol_before_the_first_point():
     sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
     control = trim_bench.core_deck("h", "n", "", sweeps).split(".control\n")[1].splitlines()
-    assert control[0] == "option reltol=0.0001"
+    assert control[0] == "option reltol=1e-06"
     assert control.index("op") > 0 and sum(line == "op" for line in control) == 4 * len(SWEEP)
 
 
