@@ -189,15 +189,18 @@ the nominal T_0 or the curvature balance (see the design failures).
 Offset DAC
 ----------
 
-The DAC (hadt_dac, typed out by tools/gen_dac.py) is a string of two levels. A coarse string of 16
-res_high_po_1p41 units of 4 mV each carries 2 uA between long res_high_po_0p35 end pieces from
+The DAC (hadt_dac, typed out by tools/gen_dac.py) is a string of two levels with a step of
+0.28 mV. A coarse string of 16 res_high_po_1p41 units of 4.48 mV each carries 2 uA between long res_high_po_0p35 end pieces from
 VREF to VSS. Two switch trees on OFS[7:4] connect a fine string of 16 res_high_po_0p35 units of
 50 kohm across the selected coarse unit, and a third tree on OFS[3:0] selects one fine tap for
 VTB. The fine string carries about 5 nA, so it loads the coarse unit by about 0.25 % and the drop
 across the coarse trees stays small against a fine unit. Every path passes the same number of
 switches, so the drop is the same at every coarse code. The fine current also flows through both
 coarse trees (about 7.5 kohm together at tt and 30 C), which made every coarse carry 1.2 times a
-fine step, so the top fine unit is shortened by that resistance (l=41.75 against 49.29).
+fine step, so the top fine unit is shortened by that resistance (l=41.75 against 49.29). The step
+was first 0.25 mV and was raised to 0.28 mV to cover the fast samples (design failures). The
+figures of the table below the step row were taken with 0.25 mV and one NMOS bias branch unless
+they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +222,12 @@ fine step, so the top fine unit is shortened by that resistance (l=41.75 against
        resistors, worst at fine taps 7 to 9 (0.49 to 0.60 mV with the previous 256-tap string at
        tt and ff)
      - departure of VTB at 125 C from the line through 30 and 110 C, operating points of the DAC
+   * - reading change a code, 0.28 mV step
+     - 0.213 to 0.227 C tt, 0.224 to 0.237 C slow, 0.198 to 0.214 C fast
+     - trim bench at tt, slow and fast, 16 mismatch samples each, eight bias branches
+   * - untrimmed offset code, 0.28 mV step
+     - 104.5 to 193.7 at tt, 127.2 to 205.7 at slow, 141.0 to 241.7 at fast
+     - as above
    * - reading change a code
      - 0.216 to 0.230 C tt, 0.227 to 0.241 C slow, 0.201 to 0.217 C fast
      - trim bench at tt, slow and fast, 16 mismatch samples each

@@ -135,7 +135,7 @@ built yet, and the row then also stands in signoff/pending.
        tester rejected 47 of 48 samples.
      - Blocks four trim rows
      - The saturated-tail core with a boost current (core design note), read by a fresh reviewer
-       first (K1 to K5 below), and a two-level offset DAC of 0.25 mV a code (offset DAC review,
+       first (K1 to K5 below), and a two-level offset DAC of 0.28 mV a code (offset DAC review,
        E rows below). The ratio moves strictly monotonically with the code in every sample, since
        the trim bench refuses it otherwise.
      - offset_range and offset_step at every corner with 16 samples (trim bench, CI run,
@@ -196,9 +196,9 @@ built yet, and the row then also stands in signoff/pending.
      - A 0.5 mV string step moved the reading by 0.36 to 0.39 C a code, and the untrimmed
        samples needed codes 24 to 64.
      - Misses offset_step
-     - A step of 0.25 mV gives 0.20 to 0.24 C a code. The spread of T_0 over mismatch still
-       exceeds the range in one fast sample (design failures, "Offset range narrower than the
-       mismatch spread").
+     - A two-level DAC of 0.28 mV a code gives 0.198 to 0.237 C a code in 48 samples at tt, slow
+       and fast, and every sample's untrimmed code lies within 104.5 to 241.7 (trim bench,
+       schematic, see E1).
      - offset_step and offset_range at every corner with 16 samples (trim bench, CI run)
    * - K4
      - The PMOS cascode bias devices XMPCC, XMPC and XMPRC left saturation at ff, 1.62 V, 125 C.
@@ -218,7 +218,12 @@ built yet, and the row then also stands in signoff/pending.
        at every corner. The spread comes from the core (sigma of T_0 about 13 C), while the DAC
        moves the mid code by about 1.5 codes in a mismatch sample.
      - Misses offset_range
-     - E1_FIX
+     - The core's NMOS bias became eight parallel branches and the boost reference four, which
+       cut the sigma of T_0 from about 7 to about 4 C (third recorded attempt, design failures),
+       the top fine unit was shortened (E2) and the step raised to 0.28 mV. The 48 samples of the
+       seed that CI uses need codes 104.5 to 241.7, at least 13.3 codes inside the range, short
+       of the aim of 16 codes at each end (trim bench, schematic). A second seed was not run on
+       the final circuit.
      - offset_range at every corner with 16 samples (trim bench, CI run)
    * - E2
      - The fine string's current runs through both coarse switch trees, so every coarse carry

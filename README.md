@@ -56,14 +56,15 @@ The oscillation bench also prints the fixed gate delay t_f (2.33 ns at tt, 3.51 
 ## Nominal line
 
 The tester trims every part onto one nominal line, f = F_27 (T - T_0n) / (27 C - T_0n), and
-forms its offset ratio from charge times 1/f - t_fn. Both constants were taken from the typical
-corner at mid codes without mismatch (schematic) and are frozen in hadtsense/constants.py.
+forms its offset ratio from charge times 1/f - t_fn. Both constants were frozen again, once, from
+the saturated-tail core at the typical corner, at mid codes and without mismatch (schematic), and
+are held in hadtsense/constants.py. The first circuit's values were -204.65 C and 2.33 ns.
 
 | constant | value | source |
 |---|---|---|
 | F_27 | 1.000 MHz | nominal frequency at 27 C |
-| T_0n | -204.65 C | line through the 30 and 110 C frequencies of the trim bench's operating points at tt |
-| t_fn | 2.33 ns | fixed gate delay (t_f_ns) of the oscillation bench at tt |
+| T_0n | -205.66 C | line through the 30 and 110 C frequencies of the trim bench at tt, no mismatch |
+| t_fn | 1.66 ns | fixed gate delay (t_f_ns) of the oscillation bench at tt |
 
 ## Use
 
