@@ -5,8 +5,9 @@ The benches of the whole circuit are ngspice transients of the schematic with KL
 step limit is the tran command's print step (tstep), which ngspice also takes as the largest
 internal step. Every figure below is from the schematic with the present core and offset DAC, on
 an 8-core machine shared with other simulations, with one ngspice thread a run. CPU times are the
-user time of ``signoff sim`` under ``/usr/bin/time``, so they are upper figures. The core and the
-DAC are being changed, and the runs of this note must be repeated on the new core.
+user time of ``signoff sim`` under ``/usr/bin/time``, so they are upper figures. The time step and
+convergence runs below were made on the saturated-tail core before its bias became eight parallel
+branches and before the DAC step became 0.28 mV, and have not been repeated on the present core.
 
 Time steps
 ----------
@@ -287,14 +288,57 @@ is made twice.
 CI time
 -------
 
-The whole-circuit benches above now need about 2,000 CPU s in a CI run, against about 4,700 s
-before. With the other benches at the figures of the first circuit's table (trim 5,380 s,
-core_linearity 590 s, core_startup and core_loop 18 s), a whole ``make test`` comes to about
-8,000 CPU s (133 CPU minutes), which is an estimate, not a measured CI run. The trim bench
-remains the largest share. No single run of these benches took more than 290 CPU s, and on two
-cores the whole run would take about 67 minutes if the runs pack well. The 150 CPU minute and
-600 CPU s aims then hold if the trim bench stays at its earlier cost, and a measured CI run on the
-new core is still needed.
+One whole CI run of the present circuit (saturated-tail core with eight bias branches, two-level
+DAC of 0.28 mV, 18-cell gain mirror) was made with ``bash .ci/run`` on a clean clone, with an
+empty HOME, on the 8-core machine with no other simulation running. It took 9 minutes 23 seconds
+of wall time and 4,174 CPU seconds (69.6 CPU minutes, 4,110 s user and 64 s system, from
+``/usr/bin/time``), ran pytest and ``signoff run signoff/hadtsense.toml`` with the planted fault,
+and ended SIGNOFF OPEN. On two cores the same work needs about 35 minutes if the runs pack well.
+The span of each run, read from the times of the files in its run folder, was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed (s)
+     - Longest run (s)
+   * - trim
+     - 48
+     - 2859
+     - 104 (fast, sample 14)
+   * - startup
+     - 6
+     - 502
+     - 97 (slow, -40 C)
+   * - supply
+     - 3
+     - 450
+     - 162 (fast)
+   * - oscillation
+     - 4
+     - 215
+     - 59 (tt)
+   * - current
+     - 1
+     - 55
+     - 55
+   * - core_linearity
+     - 3
+     - 38
+     - 15
+   * - core_startup
+     - 6
+     - 21
+     - 7
+   * - core_loop
+     - 3
+     - 6
+     - 2
+
+The faults check took 8 s, since it reruns only the core_startup row on the patched copy. The
+whole ``make test`` therefore stays within the 150 CPU minutes and 30 minutes on 8 cores, and no
+run comes near 600 CPU s. The extracted core and the other faults are not in this figure yet.
 
 First CI run
 ------------

@@ -28,30 +28,37 @@ OFS[7:0] --^               (hadt_ptat,          ^  GAIN[11:0]   |  VPB, VPC   (C
 
 ## Results
 
-Figures of the last CI run of the present circuit (`signoff run signoff/hadtsense.toml` on a
-clean clone, ending SIGNOFF OPEN, tt, slow and fast corners, 16 mismatch samples a corner for the trim rows). Every figure is
-from the schematic. No row is signed off, and every row that is not met stands on the pending list.
+Figures of the last CI run of the present circuit (`bash .ci/run` on a clean clone with an empty
+HOME, which ran `signoff run signoff/hadtsense.toml` and ended SIGNOFF OPEN), taken from signoff's
+spec/table.md: tt, slow and fast corners, 16 mismatch samples a corner for the four trim rows.
+Every figure is from the schematic, since the core is not drawn yet. No row is signed off, and
+every row that is not met stands on the pending list.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| nonlinearity | at most 0.5 C | 0.416 C | tt (slow 0.286, fast 0.342) | met on the schematic, layout not drawn |
+| nonlinearity | at most 0.5 C | 0.293 C | fast (tt and slow from 0.254) | met on the schematic, layout not drawn, not met at the crossing corners |
 | trim_error | at most 2.0 C | | | not measured, model not built |
-| offset_range | at least 0 LSB | | | not measured, the tester rejects 47 of 48 samples |
-| gain_range | at least 0 LSB | | | not measured, as offset_range |
-| offset_step | at most 0.3 C | | | not measured, as offset_range |
-| gain_step | at most 0.3 C | | | not measured, as offset_range |
-| supply_error | at most 1.0 C | | | not measured as a row: tt (0.301 C) and slow (0.652 C) are within the limit, the fast run is refused for a runt output pulse and reads 0.91 C without it, see the design failures |
-| startup | at most 50 us | 33.2 us | fast, -40 C | met |
-| supply_current | at most 60 uA | 25.7 uA | tt | met |
+| offset_range | at least 0 LSB | 13.3 LSB | fast, sample 11 | met on the schematic |
+| gain_range | at least 0 LSB | 134.9 LSB | fast, sample 11 | met on the schematic |
+| offset_step | at most 0.3 C | 0.237 C | slow, sample 16 | met on the schematic |
+| gain_step | at most 0.3 C | 0.235 C | slow, sample 10 | met on the schematic |
+| supply_error | at most 1.0 C | 0.355 C | slow, 27 C | met on the schematic |
+| startup | at most 50 us | 1.9 us | slow, 125 C | met on the schematic |
+| supply_current | at most 60 uA | 39.6 uA | tt | met on the schematic |
 | model_agreement | at most 2 % | | | not measured, model not built |
 | one_point_error (stretch) | at most 3.0 C | | | not measured, model not built |
-| frequency_typical | 0.95 to 1.05 MHz | 1.014 MHz | tt | met |
-| frequency_corners | 0.65 to 1.5 MHz | 1.358 MHz | fast, 27 C (slow 0.815) | met |
-| loop_stability | at most 10 % | 2.2e-5 % | tt | met |
-| core_startup | at most 1 % | 0.154 % | slow, 1 us ramp | met |
+| frequency_typical | 0.95 to 1.05 MHz | 1.013 MHz | tt | met on the schematic |
+| frequency_corners | 0.65 to 1.5 MHz | 1.452 MHz | fast, 27 C (slow 0.737) | met on the schematic |
+| loop_stability | at most 10 % | 1.2e-5 % | fast | met on the schematic |
+| core_startup | at most 1 % | 0.00097 % | slow, 1 us ramp | met on the schematic |
 
-The oscillation bench also prints the fixed gate delay t_f (2.33 ns at tt, 3.51 ns at slow,
-1.75 ns at fast) and the comparator's swing margins (at least 0.388 V, at fast).
+The oscillation bench also prints the fixed gate delay t_f (1.66 ns at tt, 2.59 ns at slow,
+1.23 ns at fast) and the comparator's swing margins (at least 0.388 V, at fast). Every
+oscillation, supply and start-up run of it gave one output pulse for each charge of the timing
+capacitor (pulse_errors 0).
+
+The same run caught the planted fault (the core's start-up pull-down with its gate on VSS) on the
+core_startup row.
 
 ## Nominal line
 
