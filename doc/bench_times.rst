@@ -6,8 +6,9 @@ step limit is the tran command's print step (tstep), which ngspice also takes as
 internal step. Every figure below is from the schematic with the present core and offset DAC, on
 an 8-core machine shared with other simulations, with one ngspice thread a run. CPU times are the
 user time of ``signoff sim`` under ``/usr/bin/time``, so they are upper figures. The time step and
-convergence runs below were made on the saturated-tail core before its bias became eight parallel
-branches and before the DAC step became 0.28 mV, and have not been repeated on the present core.
+convergence tables below were first made on the saturated-tail core before its bias became eight
+parallel branches and before the DAC step became 0.28 mV. The figures of least margin were run
+again on the present circuit (last section of the convergence).
 
 Time steps
 ----------
@@ -239,6 +240,75 @@ There the 2.5 ns step does not resolve the firing delay, and t_f and the upper s
 the rule. At ff, 1.98 V, 27 C with high passives one discharge pulse of the 2.5 ns run lost its
 timer edge and t_f failed as well (design failures). The delay figures of those crossings come
 from the 0.625 ns step. Their frequencies move by 0.12 % and 0.02 %.
+
+Convergence on the present circuit
+----------------------------------
+
+The figures were run again on the present circuit (eight bias branches, 0.28 mV DAC, 18-cell
+mirror) with ``signoff sim ... --at tstep=0.625n`` at the corners of least margin, and compared
+with the CI run on 2.5 ns (schematic, no mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Corner
+     - 2.5 ns (CI run)
+     - 0.625 ns
+     - Margin
+     - Change against margin
+   * - oscillation
+     - frequency (MHz)
+     - tt
+     - 1.01311
+     - 1.0130
+     - 0.037 MHz
+     - 0.3 %
+   * - oscillation
+     - frequency (MHz)
+     - fast, 27 C
+     - 1.45159
+     - 1.45127
+     - 0.048 MHz
+     - 0.7 %
+   * - oscillation
+     - t_f (ns)
+     - tt
+     - 1.657
+     - 1.647
+     - 2.34 ns
+     - 0.4 %
+   * - oscillation
+     - swing margin above (V)
+     - fast, 27 C
+     - 0.3878
+     - 0.3873
+     - 0.39 V
+     - 0.1 %
+   * - supply
+     - supply_error (C)
+     - tt
+     - 0.2772
+     - 0.2762
+     - 0.72 C
+     - 0.1 %
+   * - supply
+     - supply_error (C)
+     - slow
+     - 0.3553
+     - 0.3549
+     - 0.64 C
+     - 0.05 %
+   * - startup
+     - settle time (us)
+     - slow, 125 C
+     - 1.908
+     - 1.909
+     - 48 us
+     - under 0.01 %
+
+Every change is far below a tenth of its margin, and every run gave pulse_errors 0.
 
 CPU time a run
 --------------
