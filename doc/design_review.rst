@@ -155,7 +155,8 @@ built yet, and the row then also stands in signoff/pending.
      - Risks supply_error
      - Whole-circuit benches start from operating points on a 2.5 ns step, and every transient
        figure is rerun on 0.625 ns.
-     - Convergence table in the bench time note (schematic, present core)
+     - Convergence tables in the bench time note (schematic, on the core before the eight-branch
+       bias and again on the present circuit at the corners of least margin)
    * - D5
      - At T_0n = -204.65 C every error that scales f reads as a share of T - T_0, and at the fast
        corner the bow, the supply term, DAC leakage and half steps added up to about 2 C with
@@ -171,7 +172,8 @@ built yet, and the row then also stands in signoff/pending.
      - Blocks landing
      - Shorter oscillation and supply runs from operating points, and a start-up run that ends
        once the output has settled.
-     - CPU time a run in the bench time note. A measured CI run on the new core: not yet run.
+     - The measured CI run in the bench time note: 9 minutes 23 seconds on 8 cores and 69.6 CPU
+       minutes, longest run 162 s (schematic, without the extracted core and the other faults)
    * - K1
      - The saturated-tail core's curvature balance held at tt, slow and fast (0.350 and 0.489 C)
        but not at the crossings: 0.92 C at ss, 1.62 V, -40 C, 2.08 C at ff, 1.62 V, 125 C, 1.77 C
