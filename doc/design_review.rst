@@ -83,8 +83,8 @@ built yet, and the row then also stands in signoff/pending.
      - Trim ranges and steps come from DC operating points over codes, with one oscillator
        transient a sample.
      - Measured CPU time of every bench in the bench time note, and the CI time of every run.
-       The first whole run took 62 minutes on 8 cores and misses the 30-minute aim, which stands
-       on the pending list.
+       The first whole run took 62 minutes on 8 cores. The run of the present circuit took 9
+       minutes 23 seconds on 8 cores and 69.6 CPU minutes (D6).
    * - R9
      - The fast corner's frequency at 27 C lies at 1.39 to 1.41 MHz against a window that ended
        at 1.4 MHz.
