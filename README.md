@@ -103,4 +103,4 @@ CI prints, and that the macro is not signed off.
 | hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the curvature model |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | doc/ | core and gain mirror design notes, design failures, design review table, model rules, bench times |
-| tests/ | tests of the Python package |
+| tests/ | tests of the Python package, and in tests/cases/faults the planted fault that the sign-off applies to a copy |
