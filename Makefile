@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff curvature poly-study offset-spread codes clean
+.PHONY: all run test pytest signoff curvature poly-study offset-spread codes layout clean
 
 all: run
 
@@ -29,6 +31,13 @@ offset-spread:
 
 codes:
 	$(PYTHON) tools/gen_bench_codes.py
+
+# core layout, placement only for now
+layout:
+	@mkdir -p build
+	rm -f build/hadt_core.gds build/hadt_core.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hadt_core.tcl
+	test -s build/hadt_core.gds
 
 clean:
 	rm -rf build spec

@@ -85,7 +85,8 @@ pytest) and then runs `make test`.
 
 `make curvature` prints the core's curvature hand model, `make poly-study` compares
 res_high_po with res_generic_po in the core, and `make offset-spread` ranks the core's devices by
-their share in the mismatch spread of T_0.
+their share in the mismatch spread of T_0. `make layout` runs Magic on layout/hadt_core.tcl and
+writes build/hadt_core.gds and build/hadt_core.mag (placement only so far, see the layout notes).
 
 ## Required tools
 
@@ -102,5 +103,6 @@ CI prints, and that the macro is not signed off.
 | benches/ | ngspice decks of the benches |
 | hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the curvature model |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
-| doc/ | core and gain mirror design notes, design failures, design review table, model rules, bench times |
+| layout/ | Magic script of the core layout |
+| doc/ | core, gain mirror and layout notes, design failures, design review table, model rules, bench times |
 | tests/ | tests of the Python package |
