@@ -5,7 +5,7 @@ The core layout (hadt_core) is drawn by one Magic script, layout/hadt_core.tcl, 
 device generators. Every device of hadt_ptat and hadt_cs is placed as its own instance at the
 netlist's type, W and L (parallel devices are repeated, never drawn with m), and the result is
 flattened into the leaf cell hadt_core. `make layout` writes build/hadt_core.gds and
-build/hadt_core.mag in about 1.2 s.
+build/hadt_core.mag in under 2 s.
 
 The script places devices only. Wiring, guard rings, substrate and well taps, port labels and
 the ties of the dummies are not drawn yet, so the cell cannot be extracted against the netlists.
