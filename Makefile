@@ -32,7 +32,7 @@ offset-spread:
 codes:
 	$(PYTHON) tools/gen_bench_codes.py
 
-# core layout, placement only for now
+# core layout with tap rings and port pins, not wired yet
 layout:
 	@mkdir -p build
 	rm -f build/hadt_core.gds build/hadt_core.mag

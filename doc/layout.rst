@@ -4,11 +4,12 @@ Core layout
 The core layout (hadt_core) is drawn by one Magic script, layout/hadt_core.tcl, from the sky130A
 device generators. Every device of hadt_ptat and hadt_cs is placed as its own instance at the
 netlist's type, W and L (parallel devices are repeated, never drawn with m), and the result is
-flattened into the leaf cell hadt_core. `make layout` writes build/hadt_core.gds and
-build/hadt_core.mag in under 2 s.
+flattened into the leaf cell hadt_core. The script then draws a tap ring around every row, the
+N-well over the PMOS rows and the four port pins. `make layout` writes build/hadt_core.gds and
+build/hadt_core.mag in about 2 s.
 
-The script places devices only. Wiring, guard rings, substrate and well taps, port labels and
-the ties of the dummies are not drawn yet, so the cell cannot be extracted against the netlists.
+The devices are not wired yet and the dummies are left floating, so the cell cannot be
+extracted against the netlists.
 
 Devices
 -------
@@ -56,8 +57,9 @@ PMOS unit cascodes               in the column order of their sources, with dumm
 PMOS bias and start-up           MPB, MPC, MU1
 ===============================  ===========================================================
 
-The bounding box is 155.11 um by 280.55 um (43 516 um²). The PMOS source row is the widest row,
-and the capacitor beside the resistors sets the right edge.
+The bounding box is 157.51 um by 282.95 um (44 567 um²) with the tap rings and the N-well. The
+PMOS source row is the widest row and sets the left edge, and the capacitor beside the resistors
+sets the right edge.
 
 Matching
 --------
@@ -74,19 +76,55 @@ source MPR is in the centre, and the eight MPN units, the four MXP units and the
 sit in mirror pairs about it. The boost mirror of pair 2 (MQ2P, MQ2M) and that of pair 3 (MQ3P,
 MQ3M) mirror each other near the ends of the row.
 
+Tap rings and N-well
+--------------------
+
+Every row is enclosed by its own tap ring, which is also the guard ring of the matched group in
+that row. The ring is 0.5 um wide and 0.5 um off the device outlines, so the rings of two
+neighbouring rows leave 1 um of metal1 spacing in the 3 um row gap. Each side is a straight box
+of tap diffusion, local interconnect and metal1 with a 0.2 um strip of licon and mcon along its
+centre.
+
+=======================  ==============  =====================================================
+rows                     tap             connection
+=======================  ==============  =====================================================
+resistors to NMOS bias   P+ (psubdiff)   one ring per row, joined by metal1 straps to VSS
+pair 1 to PMOS bias      N+ (nsubdiff)   one ring per row, joined by metal1 straps to VDD
+=======================  ==============  =====================================================
+
+The straps are 0.5 um wide and sit at both ends of the narrower of two neighbouring rings. The
+N-well encloses every PMOS ring by 0.4 um, and the wells of neighbouring PMOS rows meet in the
+middle of the row gap, so the five rows share one N-well. The resistor ring also encloses the
+MIM capacitor.
+
+Ports
+-----
+
+Every port is a metal label made a Magic port in the top cell.
+
+======  ======  =============================================================================
+port    layer   position
+======  ======  =============================================================================
+VDD     metal1  top side of the PMOS bias ring, at the centre
+VSS     metal1  bottom side of the resistor ring, at its centre
+VTB     metal2  1 um square on the left edge, 30 um above the bottom of the resistor row
+IOUT    metal2  1 um square on the left edge, 20 um above the bottom of the resistor row
+======  ======  =============================================================================
+
+VTB and IOUT are not connected to the devices yet.
+
 Design rule check
 -----------------
 
-Magic (drc(full) style) reports 187 errors on the placed cell. All of them are tap rules:
-nwell.4 (every N-well needs a tap), LU.2 and LU.3 (diffusion within 15 um of a tap). The
-devices are generated without their own guard rings because the guard rings are to be drawn
-around each matched group.
+Magic (drc(full) style) reports 0 errors on the cell. Before the tap rings were drawn the placed
+devices gave 187 errors, all of them tap rules (nwell.4, LU.2 and LU.3), because the devices
+are generated without their own guard rings.
 
 Still to be drawn
 -----------------
 
-* wiring of every net with straight segments, and the ties of the dummies to their rails
-* guard rings around the matched groups, with the substrate and N-well taps that clear the tap
-  rules above
-* labels on metal for the ports VDD, VSS, VTB and IOUT
+* wiring of every net with straight segments, from the devices to the rings and to the VTB and
+  IOUT pins
+* the ties of the dummies to their rails
 * LVS of the extracted cell against spice/hadt_core.spice
+* a rendered image (PNG) of the cell

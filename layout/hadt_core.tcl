@@ -33,18 +33,20 @@ proc generated {type w l} {
 
 # one row of devices centred on x = 0 with its bottom edge at y (internal units)
 proc row {y devices {aside {}}} {
-    global gap
+    global gap extents
     set total [expr {-$gap}]
     foreach d $devices {
         lassign [generated {*}[lrange $d 1 end]] name width height
         set total [expr {$total + $width + $gap}]
     }
     set x [expr {-$total / 2}]
+    set left $x
     set tallest 0
     foreach d $devices {
         lassign [generated {*}[lrange $d 1 end]] name width height
         box $x $y $x $y
         getcell $name
+        set right [expr {$x + $width}]
         set x [expr {$x + $width + $gap}]
         if {$height > $tallest} { set tallest $height }
     }
@@ -53,9 +55,11 @@ proc row {y devices {aside {}}} {
         lassign [generated {*}[lrange $d 1 end]] name width height
         box $x $y $x $y
         getcell $name
+        set right [expr {$x + $width}]
         set x [expr {$x + $width + $gap}]
         if {$height > $tallest} { set tallest $height }
     }
+    lappend extents [list $left $y $right [expr {$y + $tallest}]]
     return $tallest
 }
 
@@ -137,15 +141,121 @@ set misc_pmos_row [concat \
 
 # nmos from the resistors up, pmos on top
 set y 0
-foreach {devices aside} [list $resistor_row $cap_row $sink_row {} $m7_low {} $m7_high {} $cascode_row {} \
-        $pair2_row {} $pair3_row {} $boost_row {} $misc_nmos_row {} \
-        $pair1_low {} $pair1_high {} $source_row {} $pcascode_row {} $misc_pmos_row {}] {
+set extents {}
+set wells {}
+foreach {well devices aside} [list \
+        p $resistor_row $cap_row p $sink_row {} p $m7_low {} p $m7_high {} p $cascode_row {} \
+        p $pair2_row {} p $pair3_row {} p $boost_row {} p $misc_nmos_row {} \
+        n $pair1_low {} n $pair1_high {} n $source_row {} n $pcascode_row {} n $misc_pmos_row {}] {
+    lappend wells $well
     set y [expr {$y + [row $y $devices $aside] + $rowgap}]
 }
 
 # leaf cell
 flatten hadt_core
 load hadt_core
+
+# one tap ring per row, p+ on the substrate rows and n+ inside the n-well of the pmos rows.
+# the ring sits 0.5 um off the devices and is 0.5 um wide, so two rings share the 3 um row gap.
+set clearance 100
+set ring 100
+set contact 40
+proc ring_side {x0 y0 x1 y1 tap contact_layer} {
+    global contact
+    box $x0 $y0 $x1 $y1
+    paint $tap
+    paint locali
+    paint metal1
+    set inset [expr {(min($x1 - $x0, $y1 - $y0) - $contact) / 2}]
+    box [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
+    paint $contact_layer
+    paint viali
+}
+
+set rings {}
+foreach extent $extents well $wells {
+    lassign $extent left bottom right top
+    set x0 [expr {$left - $clearance - $ring}]
+    set y0 [expr {$bottom - $clearance - $ring}]
+    set x1 [expr {$right + $clearance + $ring}]
+    set y1 [expr {$top + $clearance + $ring}]
+    if {$well eq "p"} {
+        set tap psubdiff
+        set cut psubdiffcont
+    } else {
+        set tap nsubdiff
+        set cut nsubdiffcont
+    }
+    ring_side $x0 $y0 $x1 [expr {$y0 + $ring}] $tap $cut
+    ring_side $x0 [expr {$y1 - $ring}] $x1 $y1 $tap $cut
+    ring_side $x0 $y0 [expr {$x0 + $ring}] $y1 $tap $cut
+    ring_side [expr {$x1 - $ring}] $y0 $x1 $y1 $tap $cut
+    lappend rings [list $x0 $y0 $x1 $y1]
+}
+
+# one n-well over the pmos rows. each row's well reaches the middle of the gap to the next
+# pmos row, so the wells merge instead of leaving a gap below the 1.27 um well spacing.
+set margin 80
+set count [llength $wells]
+for {set index 0} {$index < $count} {incr index} {
+    if {[lindex $wells $index] ne "n"} { continue }
+    lassign [lindex $rings $index] x0 y0 x1 y1
+    set x0 [expr {$x0 - $margin}]
+    set x1 [expr {$x1 + $margin}]
+    if {$index > 0 && [lindex $wells [expr {$index - 1}]] eq "n"} {
+        set y0 [expr {[lindex $extents $index 1] - $rowgap / 2}]
+    } else {
+        set y0 [expr {$y0 - $margin}]
+    }
+    if {$index < $count - 1 && [lindex $wells [expr {$index + 1}]] eq "n"} {
+        set y1 [expr {[lindex $extents $index 3] + $rowgap / 2}]
+    } else {
+        set y1 [expr {$y1 + $margin}]
+    }
+    box $x0 $y0 $x1 $y1
+    paint nwell
+}
+
+# metal1 straps join the rings of neighbouring rows of the same well, at both ends of the
+# narrower ring, so all substrate rings form one VSS net and all n-well rings one VDD net
+for {set index 1} {$index < $count} {incr index} {
+    set below [expr {$index - 1}]
+    if {[lindex $wells $index] ne [lindex $wells $below]} { continue }
+    lassign [lindex $rings $below] lower_x0 lower_y0 lower_x1 lower_y1
+    lassign [lindex $rings $index] upper_x0 upper_y0 upper_x1 upper_y1
+    set x0 [expr {max($lower_x0, $upper_x0)}]
+    set x1 [expr {min($lower_x1, $upper_x1)}]
+    foreach x [list $x0 [expr {$x1 - $ring}]] {
+        box $x [expr {$lower_y1 - $ring}] [expr {$x + $ring}] [expr {$upper_y0 + $ring}]
+        paint metal1
+    }
+}
+
+# ports
+proc pin {name x0 y0 x1 y1 layer use class} {
+    box $x0 $y0 $x1 $y1
+    paint $layer
+    label $name c $layer
+    select area label
+    port make
+    port use $use
+    port class $class
+    select clear
+}
+
+select top cell
+lassign [box values] x0 y0 x1 y1
+lassign [lindex $rings end] vdd_x0 vdd_y0 vdd_x1 vdd_y1
+lassign [lindex $rings 0] vss_x0 vss_y0 vss_x1 vss_y1
+set middle [expr {($vdd_x0 + $vdd_x1) / 2}]
+pin VDD [expr {$middle - $ring}] [expr {$vdd_y1 - $ring}] [expr {$middle + $ring}] $vdd_y1 metal1 power inout
+set middle [expr {($vss_x0 + $vss_x1) / 2}]
+pin VSS [expr {$middle - $ring}] $vss_y0 [expr {$middle + $ring}] [expr {$vss_y0 + $ring}] metal1 ground inout
+
+# VTB and IOUT sit on the left edge beside the resistor row and are not wired yet
+pin VTB $x0 6000 [expr {$x0 + 200}] 6200 metal2 analog output
+pin IOUT $x0 4000 [expr {$x0 + 200}] 4200 metal2 analog output
+
 select top cell
 lassign [box values] x0 y0 x1 y1
 puts [format "hadt_core bbox: %.2f x %.2f um" [expr {($x1 - $x0) / 200.0}] [expr {($y1 - $y0) / 200.0}]]

@@ -86,7 +86,7 @@ pytest) and then runs `make test`.
 `make curvature` prints the core's curvature hand model, `make poly-study` compares
 res_high_po with res_generic_po in the core, and `make offset-spread` ranks the core's devices by
 their share in the mismatch spread of T_0. `make layout` runs Magic on layout/hadt_core.tcl and
-writes build/hadt_core.gds and build/hadt_core.mag (placement only so far, see the layout notes).
+writes build/hadt_core.gds and build/hadt_core.mag (placement, tap rings and port pins, not wired yet, see the layout notes).
 
 ## Required tools
 
