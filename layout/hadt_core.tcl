@@ -42,22 +42,17 @@ proc row {y devices {aside {}}} {
     set x [expr {-$total / 2}]
     set left $x
     set tallest 0
-    foreach d $devices {
-        lassign [generated {*}[lrange $d 1 end]] name width height
-        box $x $y $x $y
-        getcell $name
-        set right [expr {$x + $width}]
-        set x [expr {$x + $width + $gap}]
-        if {$height > $tallest} { set tallest $height }
-    }
-    set x [expr {$x + 10 * $gap}]
-    foreach d $aside {
-        lassign [generated {*}[lrange $d 1 end]] name width height
-        box $x $y $x $y
-        getcell $name
-        set right [expr {$x + $width}]
-        set x [expr {$x + $width + $gap}]
-        if {$height > $tallest} { set tallest $height }
+    # the aside devices follow after a wider gap, outside the centred group
+    foreach group [list $devices $aside] {
+        foreach d $group {
+            lassign [generated {*}[lrange $d 1 end]] name width height
+            box $x $y $x $y
+            getcell $name
+            set right [expr {$x + $width}]
+            set x [expr {$x + $width + $gap}]
+            if {$height > $tallest} { set tallest $height }
+        }
+        set x [expr {$x + 10 * $gap}]
     }
     lappend extents [list $left $y $right [expr {$y + $tallest}]]
     return $tallest
