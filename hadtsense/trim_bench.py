@@ -3,10 +3,10 @@
 Four runs, all at the tester's 1.8 V. The offset DAC alone, with one operating point for each
 coarse code, gives every tap of the fine string across each coarse unit at each temperature. Its
 code bits and fine taps are read from its netlist, and its step and mid-code voltage from that run,
-so a new string needs no change here. Core and mirror at mid
-codes, wired as in the top level with VTB from a source and the ramp node held at mid-ramp so that
-the current into it is I_osc, are swept in VTB over the span of those taps at each temperature, and
-the DAC's voltages are looked up on that sweep. VTB drives only a MOS gate, so the source stands in
+so a new string needs no change here. Core and mirror at mid codes, wired as in the top level with
+VTB from a source and the ramp node held at mid-ramp so that the current into it is I_osc, are
+swept in VTB over the span of those taps at each temperature, and the DAC's voltages are looked up
+on that sweep. VTB drives only a MOS gate, so the source stands in
 for the DAC without loading it. The mirror alone, fed with the core's current at the upper trim
 point, gives each gain leg as the current of its own switch in one run with every leg on. One
 transient of core, mirror and oscillator at mid codes and the lower trim point gives the charge per
