@@ -17,7 +17,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 curvature:

@@ -6,13 +6,12 @@ VDD VDD 0 {vdd}
 VTB tbsource 0 0.497
 RTB tbsource vtb 100k
 
-* hadt_core, flattened one level to reach the loop node
-XPTAT VDD 0 vtb vptat vcas vbp hadt_ptat
-XCS 0 vptat vcas core hadt_cs
+XCORE VDD 0 vtb core hadt_core
 VMEAS iin core 0
 
-* 0.1 uA step out of the replica diode, a tenth of its current
-ISTEP vbp 0 PULSE(0 0.1u 20u 10n 10n 1 2)
+* 0.1 uA step out of the replica diode, a tenth of its current. the loop node is inner to the
+* core, and ngspice names it xcore.vbp once flattened, so the source reaches it by that name
+ISTEP xcore.vbp 0 PULSE(0 0.1u 20u 10n 10n 1 2)
 
 * mirror input stand-in
 XPD x iin VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1

@@ -1,4 +1,5 @@
 * the macro at codes ofs and gain, as the benches of the whole circuit place it
+.include spice/hadtsense.spice
 .include benches/codes.sp
 .include benches/loads.sp
 

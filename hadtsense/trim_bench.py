@@ -238,7 +238,7 @@ def oscillation_deck(header, netlist, vtb_low, step=TRAN[0]):
     lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
               "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
               # estimated wire loads, as the benches of the whole circuit place them
-              "cwire_iout iout 0 10f", "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
+              "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
               # an operating point poised at the comparator's threshold delayed the first edge by two periods
               ".ic v(iosc)=0", f".temp {TRIM_LOW_C:g}"]
     control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"tran {step:g} {TRAN[1]:g}",
