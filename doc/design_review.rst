@@ -128,7 +128,8 @@ built yet, and the row then also stands in signoff/pending.
        failures).
      - pulse_errors on the 2.5 ns step (schematic): 0 in the oscillation, supply and start-up
        benches at tt, slow and fast and at ff, 1.62 V, 125 C, and in the oscillation bench at the
-       other three crossings. No reading was refused (bench time note and design failures).
+       other three crossings. No reading was refused (bench time note and design failures). A
+       non-zero count now refuses the bench's reading, so it fails its row in CI.
    * - D2
      - With the pair tails in triode, V_TB reached V_PTAT with a gain of about 0.2, so all 256
        codes moved T_0 by about 2.7 C against an untrimmed spread of -215.6 to -194.6 C, and the

@@ -154,7 +154,8 @@ times too steep. The measurement still refuses a reading with a period shorter t
 median, because a counter on the output may see the same edge. The cause was the 10 ns step acting
 on the pulse stage's race between set_n and the timer (next note). The oscillation, supply and
 start-up benches now also print pulse_errors, the number of output and switch pulses beyond or short
-of one in each charge of the timing capacitor, counted at a quarter of the supply.
+of one in each charge of the timing capacitor, counted at a quarter of the supply, and refuse the
+run's reading when it is not zero, so a second pulse fails the row that the bench serves.
 
 Discharge latch fired twice
 ---------------------------

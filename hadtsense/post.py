@@ -1,7 +1,8 @@
 """Figures of the benches, from the waveforms that their decks write.
 
 Run as `python3 -m hadtsense.post BENCH` after the deck, in the project's root, with SIGNOFF_DIR
-naming the run's folder. It prints `name = value` lines and exits non-zero when a figure cannot be had.
+naming the run's folder. It prints `name = value` lines and exits non-zero when a figure cannot be had, or when the
+oscillator gave other than one output pulse for each charge of its timing capacitor.
 """
 
 import os
@@ -114,6 +115,11 @@ def main(arguments=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    # a frequency read off an oscillator that fired twice, or skipped a ramp, is no reading
+    if figures.get("pulse_errors", 0):
+        print(f"error: {arguments[0]}: {figures['pulse_errors']:g} charges of the timing capacitor without exactly one output pulse")
+        return 1
     return 0
 
 

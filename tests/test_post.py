@@ -49,9 +49,11 @@ def test_supply_counts_a_runt(tmp_path, monkeypatch, capsys):
         write(tmp_path / f"supply_{name}.txt", ["time", "v(fout)", "v(xdut.iosc)", "v(vref)", "v(xdut.xosc.dis)"],
               [time, pulse, ramp, np.full_like(time, 0.6), dis])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["supply"]) == 0
-    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
+    assert post.main(["supply"]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
     assert float(figures["pulse_errors"]) == 1
+    assert lines[-1].startswith("error: supply: 1 charges")
 
 
 @pytest.mark.parametrize("timer_end, recovery", [(2e-9, 4e-9), (4e-9, 1.5e-9)])
@@ -75,6 +77,28 @@ def test_oscillation_figures(tmp_path, monkeypatch, capsys, timer_end, recovery)
     assert figures["freq_mhz"] == pytest.approx(1.0, rel=1e-4)
     assert figures["t_f_ns"] == pytest.approx(1.0 + min(timer_end, recovery) * 1e9, abs=0.1)
     assert figures["pulse_errors"] == 0
+
+
+def test_oscillation_refuses_a_second_pulse(tmp_path, monkeypatch, capsys):
+    vdd = 1.8
+    time, ramp, pulse = oscillator(1.0e6, 14e-6, step=1e-10)
+    phase = time % 1e-6
+    fire_n = np.where((phase >= 1e-6 - 11e-9) & (phase < 1e-6 - 4e-9), 0.0, vdd)
+    timed_n = np.where((phase >= 1e-6 - 2e-9) | (phase < 5e-9), 0.0, vdd)
+    # a second discharge pulse 15 ns after the one that ends at 7 us, too short to reach the output,
+    # ended by the timer as a real one is
+    dis = pulse.copy()
+    dis[(time > 7.015e-6) & (time < 7.017e-6)] = vdd
+    timed_n[(time > 7.0165e-6) & (time < 7.0175e-6)] = 0.0
+    write(tmp_path / "oscillation.txt", ["time", "v(fout)", "v(vdd)", "ramp", "vref", "ota", "tail", "fire_n",
+                                         "dis", "timed_n", "set_n"],
+          [time, pulse, np.full_like(time, vdd), ramp, np.full_like(time, 0.6), np.where(fire_n < vdd / 2, 0.9, 0.1),
+           np.full_like(time, 1.2), fire_n, dis, timed_n, fire_n])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["oscillation"]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert float(dict(line.split(" = ") for line in lines if " = " in line)["pulse_errors"]) == 1
+    assert lines[-1].startswith("error: oscillation: 1 charges")
 
 
 @pytest.mark.parametrize("bench", sorted(post.BENCHES))
