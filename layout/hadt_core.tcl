@@ -1,8 +1,21 @@
-# hadt_core drawn from the sky130A device generators: hadt_ptat and hadt_cs placed as one leaf cell
+# hadt_core drawn from the sky130A device generators: hadt_ptat and hadt_cs placed and wired as one leaf cell
 
 # spacing in internal units of 5 nm
 set gap 300
-set rowgap 600
+set clearance 100
+set ring 100
+set contact 40
+set ringgap 200
+set margin 80
+
+# two n-wells on different nets need 1.27 um between them
+set wellgap 500
+
+# wiring: metal1 stubs, metal2 tracks, metal3 trunks
+set pitch 120
+set wire 64
+set trunk 80
+set column 160
 
 # one generated cell per device size, measured once in a scratch cell.
 # magic::gencell with an instance name cannot select the new instance under -dnull, so the cells
@@ -18,7 +31,10 @@ proc generated {type w l} {
                 # the generator caps a MIM plate at 30 um, the netlist asks for 38
                 dict set p w $w; dict set p l $l; dict set p wmax $w; dict set p lmax $l
             }
-            default { dict set p w $w; dict set p l $l; dict set p guard 0 }
+            default {
+                # gate contact on top only, so gates leave upward and drains and sources downward
+                dict set p w $w; dict set p l $l; dict set p guard 0; dict set p botc 0
+            }
         }
         set name [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$p]
         load hadt_core_scratch -silent
@@ -31,31 +47,86 @@ proc generated {type w l} {
     return $cells($key)
 }
 
-# one row of devices centred on x = 0 with its bottom edge at y (internal units)
-proc row {y devices {aside {}}} {
-    global gap extents
+# metal1 terminals of a generated cell as {side x y0 y1} from its lower left corner, read from the
+# generated cells: drain strip, gate contact, source strip, or a resistor's bottom and top contact
+proc terminals {type width height} {
+    set middle [expr {$width / 2}]
+    switch -glob $type {
+        nfet* {
+            set strip [list 26 [expr {$height - 88}]]
+            return [list [list down 29 {*}$strip] \
+                [list up $middle [expr {$height - 56}] [expr {$height - 10}]] \
+                [list down [expr {$width - 29}] {*}$strip]]
+        }
+        pfet* {
+            set strip [list 62 [expr {$height - 100}]]
+            return [list [list down 65 {*}$strip] \
+                [list up $middle [expr {$height - 59}] [expr {$height - 13}]] \
+                [list down [expr {$width - 65}] {*}$strip]]
+        }
+        res* {
+            return [list [list down $middle 6 427] [list up $middle [expr {$height - 427}] [expr {$height - 6}]]]
+        }
+    }
+}
+
+# device nets from the block netlists, with each block's ports renamed to the core's nets
+proc read_netlist {core blocks} {
+    set instances {}
+    set file [open $core]
+    foreach line [split [read $file] \n] {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string match X* [lindex $tokens 0]]} {
+            dict set instances [lindex $tokens end] [lrange $tokens 1 end-1]
+        }
+    }
+    close $file
+    set nets {}
+    foreach block $blocks {
+        set file [open $block]
+        set ports {}
+        foreach line [split [read $file] \n] {
+            set tokens [regexp -all -inline {\S+} $line]
+            if {[lindex $tokens 0] eq ".subckt"} {
+                foreach port [lrange $tokens 2 end] net [dict get $instances [lindex $tokens 1]] {
+                    dict set ports $port $net
+                }
+            } elseif {[string match X* [lindex $tokens 0]]} {
+                set model [lsearch -glob $tokens sky130_fd_pr__*]
+                set nodes {}
+                foreach node [lrange $tokens 1 [expr {$model - 1}]] {
+                    if {[dict exists $ports $node]} { set node [dict get $ports $node] }
+                    lappend nodes $node
+                }
+                dict set nets [string range [lindex $tokens 0] 1 end] $nodes
+            }
+        }
+        close $file
+    }
+    return $nets
+}
+
+# x offsets of one row centred on x = 0, each device as {name type cell x width height}
+proc arrange {devices aside} {
+    global gap
     set total [expr {-$gap}]
     foreach d $devices {
         lassign [generated {*}[lrange $d 1 end]] name width height
         set total [expr {$total + $width + $gap}]
     }
     set x [expr {-$total / 2}]
-    set left $x
-    set tallest 0
+    set placed {}
     # the aside devices follow after a wider gap, outside the centred group
     foreach group [list $devices $aside] {
         foreach d $group {
-            lassign [generated {*}[lrange $d 1 end]] name width height
-            box $x $y $x $y
-            getcell $name
-            set right [expr {$x + $width}]
+            lassign $d device type w l
+            lassign [generated $type $w $l] cell width height
+            lappend placed [list $device $type $cell $x $width $height]
             set x [expr {$x + $width + $gap}]
-            if {$height > $tallest} { set tallest $height }
         }
         set x [expr {$x + 10 * $gap}]
     }
-    lappend extents [list $left $y $right [expr {$y + $tallest}]]
-    return $tallest
+    return $placed
 }
 
 proc pick {names type w l} {
@@ -64,11 +135,13 @@ proc pick {names type w l} {
     return $out
 }
 
+set netlist [read_netlist spice/hadt_core.spice {spice/hadt_ptat.spice spice/hadt_cs.spice}]
+
 units internal
 snap internal
 load hadt_core_place -silent
 
-# names starting with D are dummies, left floating until the wiring ties them to their rail
+# names starting with D are dummies
 
 # replica string and r_s, centro-symmetric about the row centre
 set resistor_row [pick {DRES1 RR1 RR2 RS1 RR3 RR4 RR5 RS2 RR6 RR7 RS3 RR8 RR9 RR10 RS4 RR11 RR12 DRES2} \
@@ -134,27 +207,127 @@ set misc_pmos_row [concat \
     [pick {MPC} pfet_01v8_lvt 8 8] \
     [pick {MU1} pfet_01v8_lvt 0.42 20]]
 
-# nmos from the resistors up, pmos on top
-set y 0
-set extents {}
+# nmos from the resistors up, pmos on top. p rows sit on the substrate (VSS), the two pair 1 rows in
+# their own n-well on s1, the other pmos rows in the VDD n-well.
+set stack [list \
+    p $resistor_row $cap_row p $sink_row {} p $m7_low {} p $m7_high {} p $cascode_row {} \
+    p $pair2_row {} p $pair3_row {} p $boost_row {} p $misc_nmos_row {} \
+    s $pair1_low {} s $pair1_high {} n $source_row {} n $pcascode_row {} n $misc_pmos_row {}]
+array set body {p VSS s s1 n VDD}
+
+# terminals and tracks of every row. each row has its own tap ring, with drains and sources on
+# metal2 tracks over and below the devices and gates on tracks above them.
 set wells {}
-foreach {well devices aside} [list \
-        p $resistor_row $cap_row p $sink_row {} p $m7_low {} p $m7_high {} p $cascode_row {} \
-        p $pair2_row {} p $pair3_row {} p $boost_row {} p $misc_nmos_row {} \
-        n $pair1_low {} n $pair1_high {} n $source_row {} n $pcascode_row {} n $misc_pmos_row {}] {
+set rings {}
+set tracks {}
+set stubs {}
+foreach {well devices aside} $stack {
+    set placed [arrange $devices $aside]
+    set ends {}
+    set tallest 0
+    set left [lindex $placed 0 3]
+    set right $left
+    foreach item $placed {
+        lassign $item device type cell x width height
+        set tallest [expr {max($tallest, $height)}]
+        set right [expr {max($right, $x + $width)}]
+        if {[string match cap* $type]} {
+            set cap [list $x $width $height]
+            continue
+        }
+        # a dummy has every terminal on its well's net, so extraction sees it shorted
+        if {[string match D* $device]} {
+            set nodes [lrepeat 3 $body($well)]
+        } else {
+            set nodes [dict get $netlist $device]
+        }
+        set pins [terminals $type $width $height]
+        # series resistors alternate their ends, so each link stays on one side of the row
+        if {[string match res* $type]} {
+            lassign $nodes first second
+            if {[info exists resistor_end($first)] && $resistor_end($first) eq "up"} {
+                set nodes [list $second $first]
+            }
+            set resistor_end([lindex $nodes 0]) down
+            set resistor_end([lindex $nodes 1]) up
+        }
+        # the body is the well or substrate, tied at the ring
+        foreach pin $pins node [lrange $nodes 0 [llength $pins]-1] {
+            lassign $pin side px y0 y1
+            lappend ends [list $side $node [expr {$x + $px}] $y0 $y1]
+        }
+    }
+
+    # drain and source tracks from the lowest strip top down, gate tracks above the tallest device
+    set down {}
+    set up {}
+    set strip_top $tallest
+    foreach end $ends {
+        lassign $end side node px y0 y1
+        if {$side eq "down"} {
+            set strip_top [expr {min($strip_top, $y1)}]
+            if {$node ni $down} { lappend down $node }
+        } elseif {$node ni $up} {
+            lappend up $node
+        }
+    }
+    # the capacitor's bottom plate takes the lowest track, clear of the plate
+    if {$aside ne {}} { lappend down VDD }
+    set row_tracks {}
+    set index 0
+    foreach node $down {
+        lappend row_tracks [list down $node [expr {$strip_top - 40 - $index * $pitch}]]
+        incr index
+    }
+    set index 0
+    foreach node $up {
+        lappend row_tracks [list up $node [expr {$tallest + 80 + $index * $pitch}]]
+        incr index
+    }
+    set inner_bottom [expr {min(-$clearance, $strip_top - 40 - ([llength $down] - 1) * $pitch - $wire / 2 - $clearance)}]
+    set inner_top [expr {max($tallest + $clearance, $tallest + 80 + ([llength $up] - 1) * $pitch + $wire / 2 + $clearance)}]
+
+    # row position from the ring below
+    if {$rings eq {}} {
+        set y 0
+    } else {
+        set spacing $ringgap
+        if {"[lindex $wells end]$well" in {sn ns}} { set spacing $wellgap }
+        set y [expr {[lindex $rings end 3] + $spacing + $ring - $inner_bottom}]
+    }
+    foreach item $placed {
+        lassign $item device type cell x
+        box $x $y $x $y
+        getcell $cell
+    }
+    if {$aside ne {}} { set cap [linsert $cap 1 $y] }
+
+    set x0 [expr {$left - $clearance - $ring}]
+    set x1 [expr {$right + $clearance + $ring}]
+    lappend rings [list $x0 [expr {$y + $inner_bottom - $ring}] $x1 [expr {$y + $inner_top + $ring}]]
     lappend wells $well
-    set y [expr {$y + [row $y $devices $aside] + $rowgap}]
+    set row [expr {[llength $rings] - 1}]
+    foreach track $row_tracks {
+        lassign $track side node ty
+        set xs {}
+        foreach end $ends {
+            lassign $end end_side end_node px y0 y1
+            if {$end_node ne $node || $end_side ne $side} { continue }
+            lappend xs $px
+            lappend stubs [list $side $px [expr {$y + $ty}] [expr {$y + $y0}] [expr {$y + $y1}]]
+        }
+        if {$aside ne {} && $node eq "VDD" && $side eq "down"} {
+            lappend xs [expr {[lindex $cap 0] + [lindex $cap 2] / 2}]
+        }
+        lappend tracks [list $node [expr {$y + $ty}] $row $side $xs]
+    }
 }
 
 # leaf cell
 flatten hadt_core
 load hadt_core
 
-# one tap ring per row, p+ on the substrate rows and n+ inside the n-well of the pmos rows.
-# the ring sits 0.5 um off the devices and is 0.5 um wide, so two rings share the 3 um row gap.
-set clearance 100
-set ring 100
-set contact 40
+# one tap ring per row, p+ on the substrate rows and n+ inside the n-wells
 proc ring_side {x0 y0 x1 y1 tap contact_layer} {
     global contact
     box $x0 $y0 $x1 $y1
@@ -167,13 +340,8 @@ proc ring_side {x0 y0 x1 y1 tap contact_layer} {
     paint viali
 }
 
-set rings {}
-foreach extent $extents well $wells {
-    lassign $extent left bottom right top
-    set x0 [expr {$left - $clearance - $ring}]
-    set y0 [expr {$bottom - $clearance - $ring}]
-    set x1 [expr {$right + $clearance + $ring}]
-    set y1 [expr {$top + $clearance + $ring}]
+foreach bounds $rings well $wells {
+    lassign $bounds x0 y0 x1 y1
     if {$well eq "p"} {
         set tap psubdiff
         set cut psubdiffcont
@@ -185,34 +353,31 @@ foreach extent $extents well $wells {
     ring_side $x0 [expr {$y1 - $ring}] $x1 $y1 $tap $cut
     ring_side $x0 $y0 [expr {$x0 + $ring}] $y1 $tap $cut
     ring_side [expr {$x1 - $ring}] $y0 $x1 $y1 $tap $cut
-    lappend rings [list $x0 $y0 $x1 $y1]
 }
 
-# one n-well over the pmos rows. each row's well reaches the middle of the gap to the next
-# pmos row, so the wells merge instead of leaving a gap below the 1.27 um well spacing.
-set margin 80
+# n-wells 0.4 um around the rings. neighbouring rows on the same well meet in the middle of
+# the gap, so pair 1 shares one well and the other pmos rows another.
 set count [llength $wells]
 for {set index 0} {$index < $count} {incr index} {
-    if {[lindex $wells $index] ne "n"} { continue }
+    set well [lindex $wells $index]
+    if {$well eq "p"} { continue }
     lassign [lindex $rings $index] x0 y0 x1 y1
-    set x0 [expr {$x0 - $margin}]
-    set x1 [expr {$x1 + $margin}]
-    if {$index > 0 && [lindex $wells [expr {$index - 1}]] eq "n"} {
-        set y0 [expr {[lindex $extents $index 1] - $rowgap / 2}]
+    if {$index > 0 && [lindex $wells $index-1] eq $well} {
+        set y0 [expr {($y0 + [lindex $rings $index-1 3]) / 2}]
     } else {
         set y0 [expr {$y0 - $margin}]
     }
-    if {$index < $count - 1 && [lindex $wells [expr {$index + 1}]] eq "n"} {
-        set y1 [expr {[lindex $extents $index 3] + $rowgap / 2}]
+    if {$index < $count - 1 && [lindex $wells $index+1] eq $well} {
+        set y1 [expr {($y1 + [lindex $rings $index+1 1]) / 2}]
     } else {
         set y1 [expr {$y1 + $margin}]
     }
-    box $x0 $y0 $x1 $y1
+    box [expr {$x0 - $margin}] $y0 [expr {$x1 + $margin}] $y1
     paint nwell
 }
 
 # metal1 straps join the rings of neighbouring rows of the same well, at both ends of the
-# narrower ring, so all substrate rings form one VSS net and all n-well rings one VDD net
+# narrower ring
 for {set index 1} {$index < $count} {incr index} {
     set below [expr {$index - 1}]
     if {[lindex $wells $index] ne [lindex $wells $below]} { continue }
@@ -223,6 +388,113 @@ for {set index 1} {$index < $count} {incr index} {
     foreach x [list $x0 [expr {$x1 - $ring}]] {
         box $x [expr {$lower_y1 - $ring}] [expr {$x + $ring}] [expr {$upper_y0 + $ring}]
         paint metal1
+    }
+}
+
+# nets on tracks of more than one row side get a metal3 trunk left of the rings, as do the
+# capacitor's top plate and the two signal ports
+set ports {VTB IOUT}
+set left_edge [lindex $rings 0 0]
+foreach bounds $rings { set left_edge [expr {min($left_edge, [lindex $bounds 0])}] }
+foreach track $tracks {
+    lassign $track node ty row side
+    lappend sides($node) $row,$side
+    lappend heights($node) $ty
+}
+set cap_y [expr {[lindex $cap 1] + [lindex $cap 3] / 2}]
+lappend heights(vbp) $cap_y
+set trunks {}
+foreach node [array names heights] {
+    if {[llength [lsort -unique $sides($node)]] > 1 || $node in $ports || $node eq "vbp"} {
+        lappend trunks [list $node [tcl::mathfunc::min {*}$heights($node)] [tcl::mathfunc::max {*}$heights($node)]]
+    }
+}
+
+# trunks with disjoint spans share a column, the ports take the outermost columns
+set columns {}
+foreach item [lsort -integer -index 1 $trunks] {
+    lassign $item node low high
+    if {$node in $ports} { continue }
+    set index 0
+    foreach reach $columns {
+        if {$reach + 200 < $low} { break }
+        incr index
+    }
+    if {$index == [llength $columns]} { lappend columns $high } else { lset columns $index $high }
+    set trunk_x($node) [expr {$left_edge - 120 - $index * $column}]
+}
+set index [llength $columns]
+foreach node $ports {
+    set trunk_x($node) [expr {$left_edge - 120 - $index * $column}]
+    incr index
+}
+
+# via squares at the minimum size, so the metal around them meets the enclosure rules
+proc cut {layer x y} {
+    set half [dict get {via1 26 via2 28 via3 32} $layer]
+    box [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint $layer
+}
+
+# trunks
+foreach item $trunks {
+    lassign $item node low high
+    box [expr {$trunk_x($node) - $trunk / 2}] [expr {$low - $trunk / 2}] \
+        [expr {$trunk_x($node) + $trunk / 2}] [expr {max($high + $trunk / 2, $low + 3 * $trunk / 2)}]
+    paint metal3
+}
+
+# tracks, from the trunk or the ring's left side to the last terminal
+set half [expr {$wire / 2}]
+foreach track $tracks {
+    lassign $track node ty row side xs
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+    if {[info exists trunk_x($node)]} {
+        set x0 [expr {min($x0, $trunk_x($node) - $trunk / 2)}]
+        if {$node in $ports} { set x0 [expr {$trunk_x($node) - $trunk / 2 - 100}] }
+    }
+    set ring_x [expr {[lindex $rings $row 0] + $ring / 2}]
+    if {$node eq $body([lindex $wells $row])} {
+        set x0 [expr {min($x0, $ring_x - $half)}]
+    }
+    box $x0 [expr {$ty - $half}] $x1 [expr {$ty + $half}]
+    paint metal2
+    if {[info exists trunk_x($node)]} {
+        cut via2 $trunk_x($node) $ty
+    }
+    # the row's body net ties the tap ring
+    if {$node eq $body([lindex $wells $row])} {
+        cut via1 $ring_x $ty
+    }
+}
+
+# metal1 stubs from each terminal to its track, with a via at the track
+foreach stub $stubs {
+    lassign $stub side sx ty y0 y1
+    if {$side eq "down"} {
+        box [expr {$sx - $half}] [expr {min($ty - $half, $y0)}] [expr {$sx + $half}] [expr {max($ty + $half, $y0)}]
+    } else {
+        box [expr {$sx - $half}] $y0 [expr {$sx + $half}] [expr {$ty + $half}]
+    }
+    paint metal1
+    cut via1 $sx $ty
+}
+
+# capacitor: top plate to the VBP trunk on metal4, bottom plate down to the VDD track on metal3
+lassign $cap cap_x cap_bottom cap_width cap_height
+box [expr {$trunk_x(vbp) - $trunk / 2}] [expr {$cap_y - 80}] [expr {$cap_x + 200}] [expr {$cap_y + 80}]
+paint metal4
+cut via3 $trunk_x(vbp) $cap_y
+set tab_x [expr {$cap_x + $cap_width / 2}]
+foreach track $tracks {
+    lassign $track node ty row side xs
+    if {$row == 0 && $node eq "VDD"} {
+        box [expr {$tab_x - $trunk / 2}] [expr {$ty - $trunk / 2}] [expr {$tab_x + $trunk / 2}] [expr {$cap_bottom + 100}]
+        paint metal3
+        box [expr {$tab_x - $trunk / 2}] [expr {$ty - $half}] [expr {$tab_x + $trunk / 2}] [expr {$ty + $half}]
+        paint metal2
+        cut via2 $tab_x $ty
     }
 }
 
@@ -238,8 +510,6 @@ proc pin {name x0 y0 x1 y1 layer use class} {
     select clear
 }
 
-select top cell
-lassign [box values] x0 y0 x1 y1
 lassign [lindex $rings end] vdd_x0 vdd_y0 vdd_x1 vdd_y1
 lassign [lindex $rings 0] vss_x0 vss_y0 vss_x1 vss_y1
 set middle [expr {($vdd_x0 + $vdd_x1) / 2}]
@@ -247,9 +517,12 @@ pin VDD [expr {$middle - $ring}] [expr {$vdd_y1 - $ring}] [expr {$middle + $ring
 set middle [expr {($vss_x0 + $vss_x1) / 2}]
 pin VSS [expr {$middle - $ring}] $vss_y0 [expr {$middle + $ring}] [expr {$vss_y0 + $ring}] metal1 ground inout
 
-# VTB and IOUT sit on the left edge beside the resistor row and are not wired yet
-pin VTB $x0 6000 [expr {$x0 + 200}] 6200 metal2 analog output
-pin IOUT $x0 4000 [expr {$x0 + 200}] 4200 metal2 analog output
+# VTB and IOUT at the left end of their lowest track, on the left edge
+foreach node $ports class {input output} {
+    set x0 [expr {$trunk_x($node) - $trunk / 2 - 100}]
+    set ty [tcl::mathfunc::min {*}$heights($node)]
+    pin $node $x0 [expr {$ty - $half}] [expr {$x0 + 100}] [expr {$ty + $half}] metal2 analog $class
+}
 
 select top cell
 lassign [box values] x0 y0 x1 y1
