@@ -1,10 +1,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 MAGIC ?= magic
+KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff curvature poly-study offset-spread codes layout clean
+.PHONY: all run test pytest signoff curvature poly-study offset-spread codes layout layout-png clean
 
 all: run
 
@@ -32,12 +33,16 @@ offset-spread:
 codes:
 	$(PYTHON) tools/gen_bench_codes.py
 
-# core layout with tap rings and port pins, not wired yet
+# core layout, placed and wired
 layout:
 	@mkdir -p build
 	rm -f build/hadt_core.gds build/hadt_core.mag
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/hadt_core.tcl
 	test -s build/hadt_core.gds
+
+# picture of the core layout for its document
+layout-png: layout
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/hadt_core.gds doc/hadt_core_layout.png
 
 clean:
 	rm -rf build spec

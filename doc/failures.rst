@@ -518,3 +518,14 @@ which widens the range by 12 % and keeps every code under the 0.25 C aim. The sa
 of the core at 1.62 V moved by at most 1 mV at the new ends of the range (operating points at tt,
 ss and ff, -40 and 125 C). The same 48 samples then needed codes 104.5 to 241.7 and gave
 offset_step of at most 0.237 C at slow and offset_range of at least 13.3 codes at fast.
+
+Core vias as wide as their metal
+--------------------------------
+
+The first wired core layout drew every via1, via2 and via3 as a square as wide as the track, stub
+or trunk it joined. Magic's via layers include the enclosure, so no metal extended beyond them,
+and Magic's full rules reported 3 333 errors, all of them via enclosure rules (make layout). The
+vias are now drawn at the minimum sizes of 0.26, 0.28 and 0.32 um. That left 7 errors: a via2 at
+the end of the VDD track under the capacitor, and the metal3 minimum area of the IOUT trunk,
+which has a single track. The track end is now widened around its via, and every trunk is at
+least 0.8 um long, which gave 0 errors.
