@@ -18,7 +18,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# hadt_core's configuration reads the GDS that make layout writes
+signoff: layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 
 curvature:
