@@ -109,8 +109,8 @@ goes to the lower tracks and its top contact to the upper ones, and series segme
 their ends so that each link of R_S and of the replica string stays on one side of the row.
 
 A net on the tracks of more than one row side gets a trunk. Trunks whose vertical spans are
-more than 1 um apart share a column, which packs the 34 trunks of internal nets and the supplies
-into 22 columns, and VTB and IOUT take the two outer columns of their own. A net on one row side
+more than 1 um apart share a column, which packs the other 34 trunks into 22 columns, and VTB
+and IOUT take the two outer columns of their own. A net on one row side
 only (a link between resistor segments, for example) stays on its track.
 
 ==========================  ===========  ============
@@ -124,7 +124,7 @@ via1, via2, via3 squares    0.26, 0.28,
 ==========================  ===========  ============
 
 The vias are drawn at the minimum size of Magic's via layers, which include the enclosure, so
-the metal around them extends in at least one direction.
+that the wider metal around them meets the enclosure rules.
 
 Every dummy has all of its terminals on the net of its well or substrate: VSS for the NMOS and
 resistor dummies, VDD for the PMOS dummies in the VDD well and s1 for DP1a to DP1d. Extraction
