@@ -1,4 +1,6 @@
 core linearity over temperature at the mid offset code
+* the dac is not drawn, so this bench brings its schematic where a configuration lists only the core
+.include spice/hadt_dac.spice
 .include benches/codes.sp
 .param ofs=128 gain=2048
 
