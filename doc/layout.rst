@@ -198,9 +198,28 @@ merged and the shorted dummies dropped. Most of the parasitic capacitance lies b
 VDD (the rings and the N-wells), and vbp carries 369 fF besides the MIM capacitor (sum of the
 coupling capacitors on each net in the extracted netlist of the pex run).
 
-Not checked here: antenna rules and density (the sign-off does not run them on this cell),
-current density of the wiring, and the simulation of the extracted core (core_linearity), which
-belongs to the full sign-off run.
+Not checked here: antenna rules and density (the sign-off does not run them on this cell) and
+the current density of the wiring.
+
+Extracted against schematic
+---------------------------
+
+The extraction is of capacitance only, so the extracted core holds the schematic's devices at the
+same sizes and adds 458 wiring capacitors. The nonlinearity of core_linearity, a DC sweep, is
+therefore the same on both to six digits:
+
+=======  =====================  =====================
+corner   schematic (C)          extracted (C)
+=======  =====================  =====================
+tt       0.265647               0.265647
+slow     0.253864               0.253864
+fast     0.293306               0.293306
+=======  =====================  =====================
+
+Both columns come from `signoff sim signoff/hadt_core.toml core_linearity --corner NAME`, with
+`--schematic` for the first. The capacitances act in the transient benches only (oscillation,
+supply, start-up and the loop and start-up benches of the core), whose figures on the extracted
+core are in the bench time note and in the results of the README.
 
 Before the tap rings were drawn the placed devices gave 187 Magic errors, all of them tap rules
 (nwell.4, LU.2 and LU.3), because the devices are generated without their own guard rings.
