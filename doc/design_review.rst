@@ -74,8 +74,10 @@ built yet, and the row then also stands in signoff/pending.
      - 0.26 % for 0.18 V at 125 C, M7 gets its own cascode, the headroom is stacked at slow,
        125 C and 1.62 V.
      - supply_error row at every corner (CI run, schematic: 0.30 C at tt, 0.65 C at slow, and at
-       fast a run refused for a runt output pulse, 0.91 C without it). trim_error at the fast
-       corner and the supply run at 125 C: not yet run.
+       fast a run refused for a runt output pulse, 0.91 C without it). Supply run at 125 C
+       among the crossings (ff, 125 C, 1.62 to 1.98 V, slope from 125 to 135 C, ``signoff sim
+       benches/crossings.toml supply --corner ff_hot_low --at warm=135``, schematic, present
+       circuit): 0.880 C, pulse_errors 0. trim_error at the fast corner: not yet run.
    * - R8
      - A trim bench of whole-circuit readings needs about 14 transients a sample, and the whole
        CI run came to about 81 minutes on 8 cores.
