@@ -269,10 +269,17 @@ to 0.65 MHz.
 Frequency outside the gain window at the passives crossings
 -----------------------------------------------------------
 
-The oscillation deck was run once at each crossing of the specification's ranges, at the crossing's
-own temperature and again at 27 C (schematic, mid codes, 2.5 ns step). The oscillator ran with one
-pulse a period and positive swing margins at every one of them, but at 27 C two crossings fall
-outside the 0.65 to 1.5 MHz that the gain trim can bring to 1 MHz:
+On the first core the oscillation deck ran at 1.792 MHz at 27 C at ss with low passives and at
+0.623 MHz at ff with high passives, outside the 0.65 to 1.5 MHz that the gain trim can bring to
+1 MHz. That core ran faster at ss than at ff (1.157 against 0.877 MHz at 27 C with typical
+passives), so the MOS corner and the passives moved the frequency the same way at the passives
+crossings.
+
+The saturated-tail core runs slower at ss than at ff, as the sign-off corners do, so the MOS
+corner now works against the passives at those crossings. The oscillation bench was run again at
+each crossing of benches/crossings.toml on the present circuit (``signoff sim
+benches/crossings.toml oscillation --corner NAME``, once at the crossing's own temperature and
+once with ``--at temp=27``, schematic, mid codes, 2.5 ns step). Every run gave one pulse a period.
 
 .. list-table::
    :header-rows: 1
@@ -282,33 +289,32 @@ outside the 0.65 to 1.5 MHz that the gain trim can bring to 1 MHz:
      - f at 27 C (MHz)
      - t_f at 27 C (ns)
      - Swing margins at 27 C (V)
-   * - ss, 1.62 V, -40 C
-     - 0.841
-     - 1.157
-     - 2.28
-     - 0.468, 0.741
-   * - ff, 1.62 V, 125 C
-     - 1.272
-     - 0.877
-     - 2.05
-     - 0.382, 0.643
-   * - ss, 1.62 V, -40 C, passives low
-     - 1.282
-     - 1.792
-     - 2.05
-     - 0.468, 0.750
-   * - ff, 1.98 V, 125 C, passives high
-     - 0.889
-     - 0.623
-     - 2.00 (0.625 ns step)
-     - 0.402, 0.607
+   * - ss_cold (ss, 1.62 V, -40 C)
+     - 0.674
+     - 0.952
+     - 2.36
+     - 0.464, 0.736
+   * - ff_hot_low (ff, 1.62 V, 125 C)
+     - 1.502
+     - 1.071
+     - 1.85
+     - 0.380, 0.658
+   * - ss_passives_low (ss, 1.62 V, -40 C, low passives)
+     - 0.900
+     - 1.289
+     - 2.19
+     - 0.462, 0.744
+   * - ff_passives_high (ff, 1.98 V, 125 C, high passives)
+     - 1.146
+     - 0.830
+     - 1.63
+     - 0.398, 0.631
 
-With typical passives the MOS corners move f the other way from the passives (1.157 MHz at ss,
-0.877 MHz at ff at 1.62 V, against 1.002 MHz at tt). The sign-off corners pair ss with high and ff
-with low passives, so the two effects partly cancel there, and at the crossings they add. The
-oscillator only adds its fixed delay to a period set by I_core/(C VREF), so the oscillator cannot
-mend this. It needs a core current that moves less with the MOS corner, or a gain range wider than
-0.65 to 1.5. The case is listed and not mended.
+Every crossing now lies inside 0.65 to 1.5 MHz at 27 C. The least margin is at ff_passives_high,
+0.180 MHz above the lower end. Its run on a 0.625 ns step (``--at temp=27 --at tstep=0.625n``)
+gave 0.83002 against 0.83019 MHz, a change of 0.1 % of that margin, and t_f of 1.60 ns. The
+frequency at a crossing's own temperature has no window, and the t_f of the two runs at 125 C
+(1.01 and 1.39 ns) were not repeated on the finer step.
 
 Delay figures of two crossings missed on the 2.5 ns step
 --------------------------------------------------------
