@@ -9,8 +9,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: run
 
-# whole circuit at the typical corner: frequency and supply current
-run:
+# whole circuit at the typical corner with the drawn core: frequency and supply current
+run: layout
 	$(SIGNOFF) sim signoff/hadtsense.toml current --corner tt
 
 test: pytest signoff

@@ -1,14 +1,15 @@
 Bench times
 ===========
 
-The benches of the whole circuit are ngspice transients of the schematic with KLU and trtol=1. The
+The benches of the whole circuit are ngspice transients with KLU and trtol=1. The
 step limit is the tran command's print step (tstep), which ngspice also takes as the largest
-internal step. Every figure below is from the schematic with the present core and offset DAC, on
-an 8-core machine shared with other simulations, with one ngspice thread a run. CPU times are the
+internal step. The figures of the first tables are from the schematic, and those of the section
+on the extracted core from the drawn core with the other blocks as schematics. They were run on an
+8-core machine shared with other simulations, with one ngspice thread a run. CPU times are the
 user time of ``signoff sim`` under ``/usr/bin/time``, so they are upper figures. The time step and
 convergence tables below were first made on the saturated-tail core before its bias became eight
 parallel branches and before the DAC step became 0.28 mV. The figures of least margin were run
-again on the present circuit (last section of the convergence).
+again on the present circuit with the extracted core (last section of the convergence).
 
 Time steps
 ----------
@@ -241,12 +242,17 @@ the rule. At ff, 1.98 V, 27 C with high passives one discharge pulse of the 2.5 
 timer edge and t_f failed as well (design failures). The delay figures of those crossings come
 from the 0.625 ns step. Their frequencies move by 0.12 % and 0.02 %.
 
-Convergence on the present circuit
-----------------------------------
+Convergence with the extracted core
+-----------------------------------
 
-The figures were run again on the present circuit (eight bias branches, 0.28 mV DAC, 18-cell
-mirror) with ``signoff sim ... --at tstep=0.625n`` at the corners of least margin, and compared
-with the CI run on 2.5 ns (schematic, no mismatch).
+Every bench of the whole circuit now simulates the drawn core with its extracted capacitances,
+while the offset DAC, the gain mirror and the oscillator stay schematics. The figures were run
+again on that netlist with ``signoff sim signoff/hadtsense.toml BENCH --corner C --samples 0
+--at tstep=2.5n`` and with ``--at tstep=0.625n`` at tt and at the corners of least margin (no
+mismatch, one ngspice thread a run). The core benches core_loop and core_startup have fixed steps
+in their decks (10 ns with at most 20 ns, and 20 ns with at most 100 ns), which a copy of each deck
+cut by four. The limits are those of the sign-off rows, and t_f is judged against the 4 ns to which
+the design holds it.
 
 .. list-table::
    :header-rows: 1
@@ -254,61 +260,132 @@ with the CI run on 2.5 ns (schematic, no mismatch).
    * - Bench
      - Figure
      - Corner
-     - 2.5 ns (CI run)
-     - 0.625 ns
+     - CI step
+     - Step / 4
      - Margin
      - Change against margin
+     - CPU s (CI step / step / 4)
    * - oscillation
      - frequency (MHz)
-     - tt
-     - 1.01311
-     - 1.0130
+     - tt, 27 C
+     - 1.01310
+     - 1.01301
      - 0.037 MHz
-     - 0.3 %
+     - 0.2 %
+     - 77 / 159
    * - oscillation
      - frequency (MHz)
      - fast, 27 C
-     - 1.45159
-     - 1.45127
+     - 1.45166
+     - 1.45124
      - 0.048 MHz
-     - 0.7 %
+     - 0.9 %
+     - 73 / 151
    * - oscillation
      - t_f (ns)
-     - tt
-     - 1.657
+     - tt, 27 C
+     - 1.658
      - 1.647
      - 2.34 ns
-     - 0.4 %
+     - 0.5 %
+     - (tt run above)
+   * - oscillation
+     - t_f (ns)
+     - slow, -40 C
+     - 3.886
+     - 3.908
+     - 0.09 ns
+     - 24 %
+     - 52 / 153
    * - oscillation
      - swing margin above (V)
-     - fast, 27 C
-     - 0.3878
-     - 0.3873
-     - 0.39 V
+     - fast, 125 C
+     - 0.2909
+     - 0.2901
+     - 0.29 V
+     - 0.3 %
+     - 95 / 178
+   * - oscillation
+     - swing margin below (V)
+     - fast, 125 C
+     - 0.5916
+     - 0.5923
+     - 0.59 V
      - 0.1 %
+     - (fast run above)
+   * - current
+     - supply current (uA)
+     - tt, 27 C
+     - 39.614
+     - 39.614
+     - 20.4 uA
+     - under 0.01 %
+     - not timed
    * - supply
      - supply_error (C)
-     - tt
-     - 0.2772
-     - 0.2762
-     - 0.72 C
-     - 0.1 %
+     - tt, 27 C
+     - 0.3054
+     - 0.2778
+     - 0.69 C
+     - 4.0 %
+     - 176 / 419
    * - supply
      - supply_error (C)
-     - slow
-     - 0.3553
-     - 0.3549
-     - 0.64 C
-     - 0.05 %
+     - slow, 27 C
+     - 0.3767
+     - 0.3511
+     - 0.62 C
+     - 4.1 %
+     - 165 / 402
    * - startup
      - settle time (us)
      - slow, 125 C
-     - 1.908
-     - 1.909
-     - 48 us
+     - 0.243
+     - 0.245
+     - 49.8 us
      - under 0.01 %
+     - 70 / 231
+   * - core_loop
+     - overshoot (%)
+     - tt
+     - 2.2e-6
+     - 4.9e-7
+     - 10 %
+     - under 0.01 %
+     - 6 / 13
+   * - core_loop
+     - overshoot (%)
+     - fast
+     - 6.7e-7
+     - 3.5e-7
+     - 10 %
+     - under 0.01 %
+     - 6 / 12
+   * - core_startup
+     - error 10 us after the ramp (%)
+     - tt
+     - 1.9e-7
+     - 2.5e-7
+     - 1 %
+     - under 0.01 %
+     - 14 / 35
+   * - core_startup
+     - error 10 us after the ramp (%)
+     - slow
+     - 4.19e-3
+     - 4.33e-3
+     - 1 %
+     - 0.01 %
+     - 12 / 34
 
-Every change is far below a tenth of its margin, and every run gave pulse_errors 0.
+Every figure of a sign-off row moves by less than a tenth of its margin, and every run gave
+pulse_errors 0. The supply figure reads about 0.03 C high on the 2.5 ns step with the extracted
+core, against 0.001 C on the schematic core, because the step error of the three supply runs no
+longer cancels as well. The worst of it, 4.1 % of the margin at slow, is well inside the rule.
+
+t_f at slow and -40 C, which no sign-off row reads, moves by 0.022 ns and lies within 0.1 ns of
+the 4 ns to which the design holds it, so its figure is taken from the 0.625 ns run (3.91 ns).
+The frequency of the same runs moves by 0.006 %.
 
 CPU time a run
 --------------

@@ -159,7 +159,7 @@ built yet, and the row then also stands in signoff/pending.
      - Whole-circuit benches start from operating points on a 2.5 ns step, and every transient
        figure is rerun on 0.625 ns.
      - Convergence tables in the bench time note (schematic, on the core before the eight-branch
-       bias and again on the present circuit at the corners of least margin)
+       bias, and again with the extracted core at tt and the corners of least margin)
    * - D5
      - At T_0n = -204.65 C every error that scales f reads as a share of T - T_0, and at the fast
        corner the bow, the supply term, DAC leakage and half steps added up to about 2 C with

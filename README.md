@@ -86,12 +86,14 @@ pytest) and then runs `make test`.
 `make curvature` prints the core's curvature hand model, `make poly-study` compares
 res_high_po with res_generic_po in the core, and `make offset-spread` ranks the core's devices by
 their share in the mismatch spread of T_0. `make layout` runs Magic on layout/hadt_core.tcl and
-writes build/hadt_core.gds and build/hadt_core.mag (placement, tap rings and port pins, not wired yet, see the layout notes).
+writes build/hadt_core.gds and build/hadt_core.mag, the drawn and wired core that the sign-off
+checks and extracts, and `make layout-png` draws doc/hadt_core_layout.png from that GDS with
+KLayout.
 
 ## Required tools
 
 `signoff` is the project's sign-off tool and must be installed on the machine, together with
-ngspice and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
+ngspice, Magic, Netgen, KLayout and the sky130A PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, which
 CI prints, and that the macro is not signed off.
 
