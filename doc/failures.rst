@@ -536,3 +536,109 @@ vias are now drawn at the minimum sizes of 0.26, 0.28 and 0.32 um. That left 7 e
 the end of the VDD track under the capacitor, and the metal3 minimum area of the IOUT trunk,
 which has a single track. The track end is now widened around its via, and every trunk is at
 least 0.8 um long, which gave 0 errors.
+
+Offset range at the passives crossings
+--------------------------------------
+
+Without mismatch the part at ss with low passives needed offset code 321.5 and the part at ff
+with high passives code -29.0, against the range of 0 to 255 (trim bench, ``signoff sim
+benches/crossings.toml trim --corner NAME --samples 0``, schematic, 0.28 mV step, res_high_po end
+pieces on the string). The two lie on opposite sides of the range, 350 codes or 98 mV of V_TB
+apart, while the 256 codes span 71.4 mV. The string divides VREF in one kind of poly, so V_TB
+stays put at every corner, while the core's need moves with both corners. From the crossings with
+typical passives (codes 209.8 at ss_cold and 40.0 at ff_hot_low) the transistor corner moves it by
+about +23 mV at ss and -25 mV at ff, and the resistor corner by about +31 to +35 mV with low
+resistors and -17 to -19 mV with high ones, because I_core and with it the current density of M7
+and pair 2 follow R_S. The sign-off's slow (ss, high resistors) and fast (ff, low resistors)
+corners pair the two so that they cancel, and the passives crossings pair them so that they add.
+
+The attempts, each run with the command above at both passives crossings:
+
+#. The step was raised from 0.28 to 0.29 mV, the largest that keeps one code under 0.25 C (0.237 C
+   at slow with 0.28 mV). The margins became -60.4 LSB at ss_passives_low (code 315.4) and
+   -23.9 LSB at ff_passives_high, with offset_step of 0.243 and 0.229 C. Moving the string's
+   centre cannot help, because the two crossings need room on opposite sides. Closing the gap
+   with the step alone would take about 0.385 mV, 0.33 C a code at slow. Not kept.
+#. The bottom end pieces were made of res_generic_po at w=0.2, whose width the kit moves with the
+   transistor corner's poly bias (about +18 % in resistance at ss and -13 % at ff). That poly
+   rises faster with temperature than res_high_po (892 against 514 ppm/K in the kit's body
+   coefficients), so the string's centre was raised by 6.21 mV to hold the typical part. The
+   margins became -30.4 LSB at ss_passives_low (code 285.4) and +42.0 LSB at ff_passives_high,
+   with offset_step of 0.188 and 0.241 C, and the typical part needed code 132.06
+   (``signoff sim signoff/hadtsense.toml trim --corner tt --samples 0``). res_generic_po spreads
+   with the resistor corner about as res_high_po does, so this follows the transistor corner
+   only. Not kept.
+#. The top end piece was changed as well, to li1 (res_generic_l1, w=0.17), which spreads by -30 %
+   and +35 % at the passives crossings against -18 % and +18 % for res_high_po_0p35 (operating
+   points at 30 C). V_TB now rises with low resistors and falls with high ones. The bottom poly
+   was narrowed to w=0.18 and the centre raised by 7.7 mV, which puts the typical part at code
+   128.23 (T_0 at mid code -205.64 C against T_0n of -205.66 C). The margins became +5.9 LSB at
+   ss_passives_low (code 249.1) and +68.6 LSB at ff_passives_high, with offset_step of 0.183
+   and 0.241 C. With the bottom poly at w=0.2 they were +1.3 and +61.8 LSB. Not kept, for the
+   reasons below.
+
+A variant of the third attempt with a quarter of the bottom end in res_xhigh_po, to cancel the
+poly's temperature coefficient, gave the trim bench an operating point with V_TB at -0.64 V. The
+kit's voltage coefficient of res_xhigh_po makes its body resistance negative with a few hundred
+volts across it, and the DAC deck settled on that solution, so res_xhigh_po is not used.
+
+The sign-off trim bench on the string of the third attempt (``signoff sim signoff/hadtsense.toml trim --corner
+NAME -j 2``, 16 mismatch samples a corner, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Untrimmed offset code
+     - offset_range (LSB)
+     - offset_step (C)
+     - gain_range (LSB)
+     - gain_step (C)
+   * - tt
+     - 76.8 to 187.4
+     - 67.6
+     - 0.221
+     - 1337
+     - 0.227
+   * - slow
+     - 61.7 to 181.0
+     - 61.7
+     - 0.189
+     - 581
+     - 0.234
+   * - fast
+     - 112.4 to 227.7
+     - 27.3
+     - 0.243
+     - 59.5
+     - 0.222
+
+The new netlist draws new mismatch samples, and the sigma of T_0 at mid code came out at 5.32,
+5.38 and 5.15 C at tt, slow and fast against 4.06, 4.14 and 3.76 C before. V_TB at mid code and
+30 C spreads by only 0.70 mV (2.5 codes) sigma over the tt samples, so the DAC's own share is
+small. The higher centre raises the frequency at mid code by about 2.4 %, so the gain range lost
+margin at fast (59.5 against 134.9 LSB).
+
+The other benches were run on that string at mid codes (schematic). The frequency at 27 C is
+1.037 MHz at tt, 0.772 MHz at slow and 1.475 MHz at fast (1.013, 0.737 and 1.451 MHz before), and
+1.421 and 0.796 MHz at ss_passives_low and ff_passives_high (1.289 and 0.830 MHz before), all
+inside their windows (oscillation bench, with ``--at temp=27`` at the crossings). The
+nonlinearity is 0.319, 0.244 and 0.411 C at tt, slow and fast (0.266, 0.253 and 0.294 C before),
+and 0.70, 1.62, 1.40 and 2.67 C at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high
+(core_linearity bench). supply_error reads 0.285, 0.400 and 0.303 C at tt, slow and fast
+(supply bench), the supply current 40.5 uA at tt (current bench) and the start-up 0.75 us at
+slow (startup bench). The core_loop and core_startup decks drive V_TB from a source and were not
+run again.
+
+The string of the third attempt was not kept. It moves the nominal parts of the passives crossings
+inside the range, but the part at ss_passives_low sits 5.9 codes from the end, while the mismatch
+samples of a corner spread over about 115 codes, so about half the parts of such a lot would
+still lie outside. In exchange it gives V_TB a temperature coefficient of its own and takes margin from
+binding rows at the sign-off corners: the nonlinearity at fast rises from 0.294 to 0.411 C against
+0.5 C, frequency_typical at tt from 1.013 to 1.037 MHz against 1.05 MHz, frequency_corners at fast
+from 1.451 to 1.475 MHz against 1.5 MHz, and gain_range at fast falls from 134.9 to 59.5 LSB. The
+nonlinearity and the frequency both enter trim_error, which is not measured yet. It also rests on the kit's model of li1 and of the width of poly near its minimum, which
+no sign-off row checks. The string keeps its res_high_po end pieces, and the case stays listed
+with the first design's margins of -66.5 LSB at ss_passives_low and -29.0 LSB at
+ff_passives_high. Covering both crossings with mismatch needs more codes at the same step, or a
+core whose T_0 moves less with the two corners.

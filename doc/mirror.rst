@@ -203,9 +203,10 @@ Crossing corners
 ----------------
 
 The trim bench was run once without mismatch at each crossing that the specification's ranges allow
-(``signoff sim benches/crossings.toml trim --corner NAME --samples 0``), with the saturated-tail core
-and this mirror (schematic). The bench runs at the tester's 1.8 V and at its own temperatures
-whatever the corner, so the crossings differ from the sign-off corners in process and passives only.
+(``signoff sim benches/crossings.toml trim --corner NAME --samples 0``), with the saturated-tail core,
+this mirror and the 0.28 mV offset string (schematic). The bench runs at the tester's 1.8 V and at
+its own temperatures whatever the corner, so the crossings differ from the sign-off corners in
+process and passives only.
 
 .. list-table::
    :header-rows: 1
@@ -218,28 +219,29 @@ whatever the corner, so the crossings differ from the sign-off corners in proces
      - offset_margin_lsb
    * - ss_cold
      - 0.227
-     - 1493
+     - 1492
      - 0.963
-     - 0.979
-     - 35.9
+     - 0.978
+     - 45.2
    * - ff_hot_low
      - 0.222
-     - 1615
-     - 1.080
+     - 1616
+     - 1.081
      - 1.005
-     - 30.2
+     - 40.0
    * - ss_passives_low
      - 0.224
-     - 314
-     - 1.314
-     - 0.687
-     - -87.8
+     - 288
+     - 1.319
+     - 0.678
+     - -66.5
    * - ff_passives_high
      - 0.224
-     - 708
-     - 0.836
-     - 1.337
-     - -46.8
+     - 674
+     - 0.837
+     - 1.348
+     - -29.0
 
 The mirror keeps its step and its range at every crossing. At both passives crossings the offset
-code that the part needs lies beyond the offset range, which the offset string has to answer.
+code that the part needs lies beyond the offset range (codes 321.5 and -29.0), and three attempts
+on the offset string are recorded in the design failures.
