@@ -435,13 +435,15 @@ is made twice.
 CI time
 -------
 
-One whole CI run of the present circuit (saturated-tail core with eight bias branches, two-level
-DAC of 0.28 mV, 18-cell gain mirror) was made with ``bash .ci/run`` on a clean clone, with an
-empty HOME, on the 8-core machine with no other simulation running. It took 9 minutes 23 seconds
-of wall time and 4,174 CPU seconds (69.6 CPU minutes, 4,110 s user and 64 s system, from
-``/usr/bin/time``), ran pytest and ``signoff run signoff/hadtsense.toml`` with the planted fault,
-and ended SIGNOFF OPEN. On two cores the same work needs about 35 minutes if the runs pack well.
-The span of each run, read from the times of the files in its run folder, was:
+The CI run of the present circuit with the drawn core was made with ``bash .ci/run`` on a clean
+clone, with an empty HOME, on the 8-core machine with no other simulation running. It ran pytest,
+``make layout``, ``signoff run signoff/hadt_core.toml`` (DRC, LVS, extraction, core_linearity on
+the extracted core at three corners and the layout fault), which ended SIGNOFF PASS, and ``signoff
+run signoff/hadtsense.toml`` with the extracted core in every bench and the circuit fault, which
+ended SIGNOFF OPEN. It took 9 minutes 37 seconds of wall time and 4,058 CPU seconds (67.6 CPU
+minutes, 3,992 s user and 67 s system, from ``/usr/bin/time``). On two cores the same work needs
+about 34 minutes if the runs pack well. The span of each run of the whole circuit, read from the
+times of the files in its run folder, was:
 
 .. list-table::
    :header-rows: 1
@@ -452,40 +454,41 @@ The span of each run, read from the times of the files in its run folder, was:
      - Longest run (s)
    * - trim
      - 48
-     - 2859
-     - 104 (fast, sample 14)
-   * - startup
-     - 6
-     - 502
-     - 97 (slow, -40 C)
+     - 2628
+     - 85 (tt, sample 10)
    * - supply
      - 3
-     - 450
-     - 162 (fast)
+     - 486
+     - 181 (fast)
+   * - startup
+     - 6
+     - 473
+     - 101 (fast, -40 C)
    * - oscillation
      - 4
-     - 215
-     - 59 (tt)
+     - 236
+     - 67 (fast, 27 C)
    * - current
      - 1
-     - 55
-     - 55
+     - 64
+     - 64
    * - core_linearity
      - 3
-     - 38
-     - 15
+     - 41
+     - 16
    * - core_startup
      - 6
-     - 21
+     - 25
      - 7
    * - core_loop
      - 3
-     - 6
-     - 2
+     - 8
+     - 3
 
-The faults check took 8 s, since it reruns only the core_startup row on the patched copy. The
-whole ``make test`` therefore stays within the 150 CPU minutes and 30 minutes on 8 cores, and no
-run comes near 600 CPU s. The extracted core and the other faults are not in this figure yet.
+The hadt_core configuration took 34 s of checks (DRC 6 s, LVS 3 s, extraction 3 s, core_linearity
+18 s, layout fault 4 s), and the circuit fault of the whole circuit 12 s, since each fault reruns
+only the row or check it is aimed at. The whole ``make test`` therefore stays within the 150 CPU
+minutes and 30 minutes on 8 cores, and no run comes near 600 CPU s.
 
 First CI run
 ------------

@@ -175,8 +175,8 @@ built yet, and the row then also stands in signoff/pending.
      - Blocks landing
      - Shorter oscillation and supply runs from operating points, and a start-up run that ends
        once the output has settled.
-     - The measured CI run in the bench time note: 9 minutes 23 seconds on 8 cores and 69.6 CPU
-       minutes, longest run 162 s (schematic, without the extracted core and the other faults)
+     - The measured CI run in the bench time note: 9 minutes 37 seconds on 8 cores and 67.6 CPU
+       minutes with the extracted core in every bench and both planted faults, longest run 181 s
    * - K1
      - The saturated-tail core's curvature balance held at tt, slow and fast (0.350 and 0.489 C)
        but not at the crossings: 0.92 C at ss, 1.62 V, -40 C, 2.08 C at ff, 1.62 V, 125 C, 1.77 C
@@ -250,5 +250,6 @@ built yet, and the row then also stands in signoff/pending.
      - The two-level DAC's 106 transistors still cost about 40 % of a 5 us whole-circuit
        transient (15 to 18 CPU s with the DAC, 10 s with V_TB from a source).
      - Margin on CI time
-     - None yet. The measured CI run in the bench time note shows whether it matters.
+     - None needed. The whole CI run takes 67.6 CPU minutes against 150, and its longest run
+       181 s.
      - CPU time of the CI run (bench time note)

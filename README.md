@@ -29,36 +29,42 @@ OFS[7:0] --^               (hadt_ptat,          ^  GAIN[11:0]   |  VPB, VPC   (C
 ## Results
 
 Figures of the last CI run of the present circuit (`bash .ci/run` on a clean clone with an empty
-HOME, which ran `signoff run signoff/hadtsense.toml` and ended SIGNOFF OPEN), taken from signoff's
-spec/table.md: tt, slow and fast corners, 16 mismatch samples a corner for the four trim rows.
-Every figure is from the schematic, since the core is not drawn yet. No row is signed off, and
-every row that is not met stands on the pending list.
+HOME), taken from signoff's spec/table.md of `signoff run signoff/hadtsense.toml`, which ended
+SIGNOFF OPEN: tt, slow and fast corners, 16 mismatch samples a corner for the four trim rows. The
+core is drawn, and every bench simulates its extracted netlist (devices and wiring capacitance)
+with the offset DAC, the gain mirror and the oscillator as schematics, which the column "from"
+marks. The same run's `signoff run signoff/hadt_core.toml` ended SIGNOFF PASS: zero DRC errors, an
+LVS match, and the nonlinearity of the extracted core alone at three corners. The whole circuit is
+not signed off, and every row that is not met stands on the pending list.
 
-| row | limit | worst | where | status |
-|---|---|---|---|---|
-| nonlinearity | at most 0.5 C | 0.293 C | fast (tt and slow from 0.254) | met on the schematic, layout not drawn, not met at the crossing corners |
-| trim_error | at most 2.0 C | | | not measured, model not built |
-| offset_range | at least 0 LSB | 13.3 LSB | fast, sample 11 | met on the schematic |
-| gain_range | at least 0 LSB | 134.9 LSB | fast, sample 11 | met on the schematic |
-| offset_step | at most 0.3 C | 0.237 C | slow, sample 16 | met on the schematic |
-| gain_step | at most 0.3 C | 0.235 C | slow, sample 10 | met on the schematic |
-| supply_error | at most 1.0 C | 0.355 C | slow, 27 C | met on the schematic |
-| startup | at most 50 us | 1.9 us | slow, 125 C | met on the schematic |
-| supply_current | at most 60 uA | 39.6 uA | tt | met on the schematic |
-| model_agreement | at most 2 % | | | not measured, model not built |
-| one_point_error (stretch) | at most 3.0 C | | | not measured, model not built |
-| frequency_typical | 0.95 to 1.05 MHz | 1.013 MHz | tt | met on the schematic |
-| frequency_corners | 0.65 to 1.5 MHz | 1.452 MHz | fast, 27 C (slow 0.737) | met on the schematic |
-| loop_stability | at most 10 % | 1.2e-5 % | fast | met on the schematic |
-| core_startup | at most 1 % | 0.00097 % | slow, 1 us ramp | met on the schematic |
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| nonlinearity | at most 0.5 C | 0.293 C | fast (tt 0.266, slow 0.254) | extracted core, DAC schematic | met, not met at the crossing corners |
+| trim_error | at most 2.0 C | | | | not measured, model not built |
+| offset_range | at least 0 LSB | 11.5 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
+| gain_range | at least 0 LSB | 93.0 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
+| offset_step | at most 0.3 C | 0.241 C | slow, sample 3 | extracted core, other blocks schematic | met |
+| gain_step | at most 0.3 C | 0.235 C | slow, sample 9 | extracted core, other blocks schematic | met |
+| supply_error | at most 1.0 C | 0.377 C | slow, 27 C | extracted core, other blocks schematic | met |
+| startup | at most 50 us | 0.94 us | slow, -40 C | extracted core, other blocks schematic | met |
+| supply_current | at most 60 uA | 39.6 uA | tt | extracted core, other blocks schematic | met |
+| model_agreement | at most 2 % | | | | not measured, model not built |
+| one_point_error (stretch) | at most 3.0 C | | | | not measured, model not built |
+| frequency_typical | 0.95 to 1.05 MHz | 1.013 MHz | tt | extracted core, other blocks schematic | met |
+| frequency_corners | 0.65 to 1.5 MHz | 1.452 MHz | fast, 27 C (slow 0.737) | extracted core, other blocks schematic | met |
+| loop_stability | at most 10 % | 3.5e-6 % | slow | extracted core | met |
+| core_startup | at most 1 % | 0.0042 % | slow, 1 us ramp | extracted core | met |
 
-The oscillation bench also prints the fixed gate delay t_f (1.66 ns at tt, 2.59 ns at slow,
-1.23 ns at fast) and the comparator's swing margins (at least 0.388 V, at fast). Every
-oscillation, supply and start-up run of it gave one output pulse for each charge of the timing
-capacitor (pulse_errors 0).
+signoff's table reads "met on the schematic" for the rows whose decks hold schematic blocks
+beside the extracted core, and "met" for the two rows of the core alone. The oscillation bench also prints the fixed gate delay t_f (1.66 ns at tt, 2.59 ns at slow,
+1.24 ns at fast) and the comparator's swing margins (at least 0.388 V, at fast). Every oscillation,
+supply and start-up run gave one output pulse for each charge of the timing capacitor
+(pulse_errors 0). Each transient figure was shown converged on a step four times finer (bench time
+note).
 
-The same run caught the planted fault (the core's start-up pull-down with its gate on VSS) on the
-core_startup row.
+The same run caught both planted faults: the core's start-up pull-down with its gate on VSS, on the
+core_startup row of the whole circuit (39.3 % at slow with the 1 us ramp), and the capacitor's top
+plate left off the loop node in the layout, on LVS of hadt_core.
 
 ## Nominal line
 
