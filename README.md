@@ -113,4 +113,4 @@ CI prints, and that the macro is not signed off.
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | layout/ | Magic script of the core layout |
 | doc/ | core, gain mirror and layout notes, design failures, design review table, model rules, bench times |
-| tests/ | tests of the Python package, and in tests/cases/faults the planted fault that the sign-off applies to a copy |
+| tests/ | tests of the Python package, and in tests/cases/faults the planted faults that the sign-off applies to a copy |
