@@ -1,8 +1,9 @@
 """Figures of the benches, from the waveforms that their decks write.
 
 Run as `python3 -m hadtsense.post BENCH` after the deck, in the project's root, with SIGNOFF_DIR
-naming the run's folder. It prints `name = value` lines and exits non-zero when a figure cannot be had, or when the
-oscillator gave other than one output pulse for each charge of its timing capacitor.
+naming the run's folder. It prints `name = value` lines and exits non-zero when a figure cannot be
+had, or when the oscillator gave other than one output pulse for each charge of its timing
+capacitor.
 """
 
 import os

@@ -6,11 +6,11 @@ code bits and fine taps are read from its netlist, and its step and mid-code vol
 so a new string needs no change here. Core and mirror at mid codes, wired as in the top level with
 VTB from a source and the ramp node held at mid-ramp so that the current into it is I_osc, are
 swept in VTB over the span of those taps at each temperature, and the DAC's voltages are looked up
-on that sweep. VTB drives only a MOS gate, so the source stands in
-for the DAC without loading it. The mirror alone, fed with the core's current at the upper trim
-point, gives each gain leg as the current of its own switch in one run with every leg on. One
-transient of core, mirror and oscillator at mid codes and the lower trim point gives the charge per
-period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
+on that sweep. VTB drives only a MOS gate, so the source stands in for the DAC without loading
+it. The mirror alone, fed with the core's current at the upper trim point, gives each gain leg as
+the current of its own switch in one run with every leg on. One transient of core, mirror and
+oscillator at mid codes and the lower trim point gives the charge per period
+Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
 The offset code follows from the ratio at the two trim temperatures and the gain code from the
 reading at the upper one, with the arithmetic of the tester.
 """
