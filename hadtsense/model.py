@@ -1,0 +1,86 @@
+"""Behavioural model of hadtsense: core current, gain mirror and oscillator, as block runs give them.
+
+    I_osc(T, ofs, gain) = r(gain) I_ramp(T, ofs)
+    f(T, ofs, gain)     = 1 / (Q(T) / I_osc + t_f)
+
+I_ramp is the current into the ramp node at the mid gain code, r the gain ratio against the mid
+gain code, and Q the charge per period, which holds C_T V_REF and the delays that scale as 1/I_osc.
+Each is a function that the model bench fits to block runs of one corner, sample and supply.
+"""
+
+import numpy as np
+
+from . import trim
+from .constants import GAIN_CODES, GAIN_MID, OFFSET_CODES, T_FN
+
+# reciprocal counter of the tester: whole FOUT periods timed by its clock over about one gate
+COUNTER_CLOCK = 20e6
+COUNTER_GATE = 1e-3
+
+
+class Part:
+    """One part at one supply."""
+
+    def __init__(self, ramp_current, gain_ratios, charge, fixed_delay=T_FN):
+        self.ramp_current = ramp_current
+        self.gain_ratios = np.asarray(gain_ratios, float)
+        self.charge = charge
+        self.fixed_delay = fixed_delay
+        if self.gain_ratios.shape != (GAIN_CODES,):
+            raise ValueError(f"{self.gain_ratios.size} gain ratios against {GAIN_CODES} codes")
+
+    def current(self, temperature, offset, gain):
+        check_codes(offset, gain)
+        return self.gain_ratios[gain] / self.gain_ratios[GAIN_MID] * self.ramp_current(temperature, offset)
+
+    def frequency(self, temperature, offset, gain):
+        current = self.current(temperature, offset, gain)
+        return 1.0 / (self.charge(temperature) / current + self.fixed_delay)
+
+
+def check_codes(offset, gain):
+    """Pins take whole codes inside their ranges, and nothing else."""
+    for name, code, count in (("offset", offset, OFFSET_CODES), ("gain", gain, GAIN_CODES)):
+        if not (isinstance(code, (int, np.integer)) and 0 <= code < count):
+            raise ValueError(f"{name} code {code!r} is not a whole code from 0 to {count - 1}")
+
+
+def error(part, temperatures, offset, gain):
+    """Reading through the nominal line less the true temperature."""
+    temperatures = np.asarray(temperatures, float)
+    return trim.reading(part.frequency(temperatures, offset, gain)) - temperatures
+
+
+class SimulatedPart:
+    """A model part on the tester: codes on its pins, a temperature, and FOUT on a reciprocal counter.
+
+    count() gives the counter's raw line, 'PERIODS TICKS'. The gate opens on an FOUT edge and closes
+    on the first edge after COUNTER_GATE, and the clock's phase against FOUT is drawn from the seeded
+    generator, as is the period jitter accumulated over the count."""
+
+    def __init__(self, part, seed=1, period_jitter=0.0):
+        self.part = part
+        self.random = np.random.default_rng(seed)
+        self.period_jitter = period_jitter
+        self.offset, self.gain, self.temperature = None, None, None
+        self.readings = 0
+
+    def set_codes(self, offset, gain):
+        check_codes(offset, gain)
+        self.offset, self.gain = int(offset), int(gain)
+
+    def set_temperature(self, temperature):
+        self.temperature = float(temperature)
+
+    def frequency(self):
+        if self.offset is None or self.temperature is None:
+            raise RuntimeError("count before codes and temperature are set")
+        return float(self.part.frequency(self.temperature, self.offset, self.gain))
+
+    def count(self):
+        self.readings += 1
+        frequency = self.frequency()
+        periods = int(np.ceil(COUNTER_GATE * frequency))
+        elapsed = periods / frequency + self.period_jitter * np.sqrt(periods) * self.random.standard_normal()
+        ticks = int(np.floor(elapsed * COUNTER_CLOCK + self.random.uniform()))
+        return f"{periods} {ticks}"
