@@ -15,3 +15,8 @@ VTB_MID = 0.497
 TRIM_LOW_C = 30.0
 TRIM_HIGH_C = 110.0
 TRIM_VDD = 1.8
+
+# reciprocal counter of the tester: whole FOUT periods timed by its clock over about one gate,
+# which resolves 0.005 % of f
+COUNTER_CLOCK = 20e6
+COUNTER_GATE = 1e-3

@@ -11,11 +11,7 @@ Each is a function that the model bench fits to block runs of one corner, sample
 import numpy as np
 
 from . import trim
-from .constants import GAIN_CODES, GAIN_MID, OFFSET_CODES, T_FN
-
-# reciprocal counter of the tester: whole FOUT periods timed by its clock over about one gate
-COUNTER_CLOCK = 20e6
-COUNTER_GATE = 1e-3
+from .constants import COUNTER_CLOCK, COUNTER_GATE, GAIN_CODES, GAIN_MID, OFFSET_CODES, T_FN
 
 
 class Part:
