@@ -40,7 +40,8 @@ built yet, and the row then also stands in signoff/pending.
      - The tester's ratio is formed from charge times P = 1/f - t_fn, which are proportional
        to 1/r (``hadtsense.trim``).
      - tests/test_trim.py and tests/test_trim_bench.py (a part needing 1.1 times the gain).
-       Tester tests at 0.65 and 1.5 times nominal gain and trim_error: not yet run.
+       tests/test_tester.py trims model parts needing 0.65 and 1.5 times the nominal gain to
+       within 0.034 C at 30 and 110 C. trim_error: not yet run.
    * - R4
      - A 1 ms edge count moves the ratio by up to 0.16 % a count, which moves the -40 C reading
        by 0.4 C, and a wrong reading went undetected.
@@ -48,7 +49,9 @@ built yet, and the row then also stands in signoff/pending.
      - Reciprocal counting, a ratio that is not monotonic in the code is read again once and
        then rejected, a missing or garbled reading rejects the part.
      - The offset search refuses a ratio that turns (tests/test_trim.py). The tester procedure
-       and its tests with a count off by one, a missing and a garbled reading: not yet run.
+       (production trim note) and tests/test_tester.py on model parts: a tick off grows the
+       trimmed error by at most 0.029 C, a missing or garbled reading rejects the part, and a
+       count one period off grows it by up to 0.45 C and cannot be detected (listed miss).
    * - R5
      - A plain binary gain mirror has gaps of 2 to 6 LSB at its carries, and matching its
        legs well enough would need about 300 pF of gate, which fails the start-up row.

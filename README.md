@@ -109,8 +109,8 @@ CI prints, and that the macro is not signed off.
 |---|---|
 | spice/ | one subcircuit a block, hand-written or typed out by a script in tools/ |
 | benches/ | ngspice decks of the benches |
-| hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the curvature model |
+| hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the tester's trim procedure, the curvature model |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | layout/ | Magic script of the core layout |
-| doc/ | core, gain mirror and layout notes, design failures, design review table, model rules, bench times |
+| doc/ | core, gain mirror and layout notes, production trim, design failures, design review table, model rules, bench times |
 | tests/ | tests of the Python package, and in tests/cases/faults the planted faults that the sign-off applies to a copy |
