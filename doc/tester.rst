@@ -40,7 +40,7 @@ Counter readings
 The counter opens its gate on an FOUT edge and closes it on the first edge after 1 ms, and reports
 the whole periods counted and the ticks of its 20 MHz clock over them. The frequency is
 f = PERIODS x 20 MHz / TICKS. A line is accepted only as two positive whole numbers in decimal
-digits, and only if the count can come from that gate: TICKS must lie between 19998 and 20002
+digits, and only if the count can come from that gate, which holds TICKS between 19998 and 20002
 plus one period in ticks (TICKS / PERIODS). The slack of two ticks covers the clock's phase and the
 period jitter. A reading is never repeated to replace a missing or refused one, and such a reading
 rejects the part.
@@ -197,7 +197,7 @@ and its mirror has either the nominal weights or weights drawn with 4.5 % mismat
    * - 24 parts with mismatched mirrors, 0.63 to 1.45 times the gain
      - 110 C error at most 0.90 of half the local gain step, 0.058 C over the best of all 4096 codes
    * - readings of 60 insertions, half with two turning grid points
-     - 21 to 23 without rereads, 27 at most
+     - 20 to 23 without rereads, 22 to 27 with them
    * - one count off by one tick, at every reading of four parts
      - worst reading error from -40 to 125 C grows by at most 0.029 C
    * - one count off by one period, at every reading of four parts

@@ -445,6 +445,7 @@ def count_error_moves(edit):
 
 @pytest.mark.parametrize("ticks", [1, -1])
 def test_a_count_one_tick_off_stays_inside_the_tester_share(ticks):
+    # half the 0.1 C share, so that a tick's cost twice as large would show
     assert count_error_moves(shifted(ticks=ticks)) < 0.05
 
 
