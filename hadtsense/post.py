@@ -67,19 +67,27 @@ def current(folder):
             "freq_mhz": measure.frequency(time, output) / 1e6}
 
 
-def supply(folder, volts=(1.62, 1.8, 1.98)):
-    errors = 0
+SUPPLY_VOLTS = (1.62, 1.8, 1.98)
 
-    def run_frequency(name, vdd):
-        nonlocal errors
-        table = read_table(folder / f"supply_{name}.txt")
-        time, output = column(table, "time"), column(table, "v(fout)", "fout")
-        errors += measure.pulse_errors(time, column(table, "v(xdut.iosc)", "xdut.iosc"), column(table, "v(vref)", "vref"),
-                                       [output, column(table, "v(xdut.xosc.dis)", "xdut.xosc.dis")], vdd)
-        return measure.frequency(time, output)
 
-    by_supply = {value: run_frequency(f"{value:.2f}".replace(".", "p"), value) for value in volts}
-    warm = run_frequency("37c", 1.8)
+def supply_name(vdd):
+    return f"{vdd:.2f}".replace(".", "p")
+
+
+def supply_run(folder, name, vdd):
+    """Frequency of one run of the supply bench, and its pulse errors."""
+    table = read_table(folder / f"supply_{name}.txt")
+    time, output = column(table, "time"), column(table, "v(fout)", "fout")
+    errors = measure.pulse_errors(time, column(table, "v(xdut.iosc)", "xdut.iosc"), column(table, "v(vref)", "vref"),
+                                  [output, column(table, "v(xdut.xosc.dis)", "xdut.xosc.dis")], vdd)
+    return measure.frequency(time, output), errors
+
+
+def supply(folder, volts=SUPPLY_VOLTS):
+    runs = {value: supply_run(folder, supply_name(value), value) for value in volts}
+    warm, warm_errors = supply_run(folder, "37c", 1.8)
+    errors = warm_errors + sum(count for _, count in runs.values())
+    by_supply = {value: frequency for value, (frequency, _) in runs.items()}
     slope = (warm - by_supply[1.8]) / 10.0
     if slope <= 0:
         raise measure.MeasureError("the frequency does not rise from 27 to 37 C")
