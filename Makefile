@@ -3,9 +3,10 @@ SIGNOFF ?= signoff
 MAGIC ?= magic
 KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
+RUN ?= build/signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all run test pytest signoff curvature poly-study offset-spread codes layout layout-png clean
+.PHONY: all run test pytest signoff curvature poly-study offset-spread codes layout layout-png datasheet clean
 
 all: run
 
@@ -44,6 +45,10 @@ layout:
 # picture of the core layout for its document
 layout-png: layout
 	$(KLAYOUT_PYTHON) tools/layout_png.py build/hadt_core.gds doc/hadt_core_layout.png
+
+# electrical characteristics and plots of the datasheet, from the folders of a sign-off run; needs matplotlib
+datasheet:
+	$(PYTHON) -m hadtsense.datasheet $(RUN)
 
 clean:
 	rm -rf build spec
