@@ -536,7 +536,10 @@ class Run:
         self.benches = {}
 
     def spec(self, name):
-        return next(spec for spec in self.specs if spec.name == name)
+        found = [spec for spec in self.specs if spec.name == name]
+        if not found:
+            raise DatasheetError(f"the specification has no row {name}")
+        return found[0]
 
     def row(self, name):
         return [value for value in self.values if value.row == name]
@@ -547,18 +550,19 @@ class Run:
             raise DatasheetError(f"{folder} is missing, though values.csv holds {spec.name} at {value.folder}")
         return folder
 
-    def source(self, spec, group):
-        if not group:
-            return source_words(spec.bench, "")
+    def netlist(self, spec, group):
         cells = {}
         for value in group:
             cells.update(read_cells(self.run_folder(spec, value) / "cells.spice"))
         try:
-            netlist = netlist_words({value.netlist for value in group}, cells)
+            words = netlist_words({value.netlist for value in group}, cells)
         except DatasheetError as error:
             raise DatasheetError(f"{spec.name}: {error}") from None
         self.benches[spec.bench] = cells
-        return source_words(spec.bench, netlist)
+        return words
+
+    def source(self, spec, group):
+        return source_words(spec.bench, self.netlist(spec, group) if group else "")
 
     def printed(self, spec, value):
         return read_printed(self.run_folder(spec, value))
@@ -712,6 +716,48 @@ def corner_labels(corners, supply=True):
     return labels
 
 
+def draw(run, curves, supply, reasons, doc):
+    """Draw the plots that the run holds data for. Gives the captions of those drawn and the reasons
+    for those not drawn, by file name."""
+    try:
+        from . import datasheet_plots as plots
+    except ImportError as error:
+        raise DatasheetError(f"cannot draw the plots ({error}), python3 -m pip install matplotlib installs it") from None
+
+    labels = corner_labels(run.corners)
+    drawn, undrawn = {}, {}
+    if curves:
+        spec = run.spec(CURVES_ROW)
+        origin = f"model, block runs on the {run.netlist(spec, run.row(spec.name))}"
+        plots.frequency_temperature(curves, labels, doc / "frequency_temperature.png")
+        drawn["frequency_temperature.png"] = (
+            "frequency against temperature at each corner, untrimmed at mid codes, with the nominal line",
+            f"Output frequency at mid codes (OFS 128, GAIN 2048) before trim, against temperature at each corner's "
+            f"own supply, {spec.samples} mismatch samples a corner, with the nominal line dashed ({origin}).")
+        plots.trim_error(curves, labels, spec.high, doc / "trim_error.png")
+        drawn["trim_error.png"] = (
+            "error after the two-point trim against temperature, every sample and corner, with the limit",
+            f"Error of the reading after the two-point trim at 30 and 110 C, read at each corner's own supply, "
+            f"{spec.samples} mismatch samples a corner, against the specification's limit of {spec.high:g} C ({origin}).")
+    else:
+        for name in ("frequency_temperature.png", "trim_error.png"):
+            undrawn[name] = (f"the run holds no model curves, and signoff reports for {CURVES_ROW}: "
+                             f"{reasons.get(CURVES_ROW, 'no reason given')}")
+
+    if supply:
+        spec = run.spec(SUPPLY_ROW)
+        plots.frequency_supply(supply, post.SUPPLY_VOLTS, corner_labels(run.corners, supply=False),
+                               doc / "frequency_supply.png")
+        drawn["frequency_supply.png"] = (
+            "frequency change against supply at 27 C at each corner",
+            f"Change of the output frequency at mid codes from its value at 1.8 V, against the supply, at 27 C and "
+            f"each corner's process and passives, without mismatch, from the supply bench's transients "
+            f"({run.netlist(spec, run.row(spec.name))}).")
+    else:
+        undrawn["frequency_supply.png"] = f"signoff reports for {SUPPLY_ROW}: {reasons.get(SUPPLY_ROW, 'no reason given')}"
+    return drawn, undrawn
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m hadtsense.datasheet",
                                      description="Datasheet table and plots from a sign-off run's build/signoff folder.")
@@ -721,6 +767,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     generator = "hadtsense/datasheet.py (make datasheet)"
 
+    # every file is read and checked before anything is written
     try:
         run = Run(options.run, options.limits)
         lines = summarize(run.values, run.specs, run.statuses, run.source)
@@ -730,42 +777,10 @@ def main(arguments=None):
         missing = [(f"{spec.title} ({spec.name})", reasons.get(spec.name, "no reason given"))
                    for spec in run.specs if not run.row(spec.name)]
         description = run.description()
+        drawn, undrawn = draw(run, curves, supply, reasons, options.doc)
     except DatasheetError as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1
-
-    from . import datasheet_plots as plots
-
-    labels = corner_labels(run.corners)
-    limit = run.spec(CURVES_ROW).high
-    model_source = run.source(run.spec(CURVES_ROW), run.row(CURVES_ROW)) if curves else ""
-    samples = run.spec(CURVES_ROW).samples
-    drawn, undrawn = {}, {}
-    if curves:
-        plots.frequency_temperature(curves, labels, options.doc / "frequency_temperature.png")
-        drawn["frequency_temperature.png"] = (
-            "frequency against temperature at each corner, untrimmed at mid codes, with the nominal line",
-            f"Output frequency at mid codes (OFS 128, GAIN 2048) before trim, against temperature at each corner's "
-            f"own supply, {samples} mismatch samples a corner, with the nominal line dashed ({model_source}).")
-        plots.trim_error(curves, labels, limit, options.doc / "trim_error.png")
-        drawn["trim_error.png"] = (
-            "error after the two-point trim against temperature, every sample and corner, with the limit",
-            f"Error of the reading after the two-point trim at 30 and 110 C, read at each corner's own supply, "
-            f"{samples} mismatch samples a corner, against the specification's limit of {limit:g} C ({model_source}).")
-    else:
-        for name in ("frequency_temperature.png", "trim_error.png"):
-            undrawn[name] = (f"the run holds no model curves, and signoff reports for {CURVES_ROW}: "
-                             f"{reasons.get(CURVES_ROW, 'no reason given')}")
-    if supply:
-        supply_source = run.source(run.spec(SUPPLY_ROW), run.row(SUPPLY_ROW))
-        plots.frequency_supply(supply, post.SUPPLY_VOLTS, corner_labels(run.corners, supply=False),
-                               options.doc / "frequency_supply.png")
-        drawn["frequency_supply.png"] = (
-            "frequency change against supply at 27 C at each corner",
-            f"Change of the output frequency at mid codes from its value at 1.8 V, against the supply, at 27 C and "
-            f"each corner's process and passives, without mismatch, from the supply bench's transients ({supply_source}).")
-    else:
-        undrawn["frequency_supply.png"] = f"signoff reports for {SUPPLY_ROW}: {reasons.get(SUPPLY_ROW, 'no reason given')}"
 
     # a plot of an earlier run must not stand beside this run's table
     for name in undrawn:
