@@ -365,7 +365,8 @@ def read_curves(path):
 def check_temperatures(curves, path, temperatures=CURVE_TEMPERATURES):
     found = curves["temperature_c"]
     if len(found) != len(temperatures) or np.max(np.abs(found - temperatures)) > 1e-6:
-        raise DatasheetError(f"{path} does not hold one row a degree from {temperatures[0]:g} to {temperatures[-1]:g} C")
+        raise DatasheetError(f"{path} does not hold one row a degree from {temperatures[0]:g} "
+                             f"to {temperatures[-1]:g} C")
 
 
 # the table
@@ -465,18 +466,22 @@ def summarize(values, specs, statuses, source_of):
 
         units = {value.unit for value in found}
         if units != {spec.unit}:
-            raise DatasheetError(f"{spec.name} is in {', '.join(sorted(units))}, the specification's unit is {spec.unit}")
+            raise DatasheetError(f"{spec.name} is in {', '.join(sorted(units))}, "
+                                 f"the specification's unit is {spec.unit}")
         places = {value.place for value in found}
         missing, extra = sorted(spec.places() - places, key=str), sorted(places - spec.places(), key=str)
         if missing:
-            raise DatasheetError(f"{spec.name} has no figure at {len(missing)} places, such as {place_words(missing[0])}")
+            raise DatasheetError(f"{spec.name} has no figure at {len(missing)} places, "
+                                 f"such as {place_words(missing[0])}")
         if extra:
-            raise DatasheetError(f"{spec.name} has a figure at {place_words(extra[0])}, where the specification asks none")
+            raise DatasheetError(f"{spec.name} has a figure at {place_words(extra[0])}, "
+                                 f"where the specification asks none")
 
         for group in groups(found):
             low, typical, high, mean = spread(group)
-            lines.append(Line(spec.title, conditions_words(spec.corners, spec.samples, group[0].conditions), low, typical,
-                              high, spec.unit, spec.limit(), source_of(spec, group), status, mean))
+            conditions = conditions_words(spec.corners, spec.samples, group[0].conditions)
+            lines.append(Line(spec.title, conditions, low, typical, high, spec.unit, spec.limit(),
+                              source_of(spec, group), status, mean))
     return lines
 
 
@@ -504,8 +509,9 @@ def summarize_extras(values, specs, printed_of, source_of, extras=EXTRAS):
                 printed.append(Value(extra.name, value.corner, value.sample, value.conditions, figures[extra.name],
                                      extra.unit, value.netlist))
             low, typical, high, mean = spread(printed)
-            lines.append(Line(extra.title, conditions_words(spec.corners, spec.samples, group[0].conditions), low, typical,
-                              high, extra.unit, "", source_of(spec, group), "", mean))
+            conditions = conditions_words(spec.corners, spec.samples, group[0].conditions)
+            lines.append(Line(extra.title, conditions, low, typical, high, extra.unit, "", source_of(spec, group), "",
+                              mean))
     return lines
 
 
@@ -607,12 +613,14 @@ class Run:
         checkout = git_checkout(self.folder)
         if checkout:
             where, commit, date = checkout
-            words = f"The figures are from the sign-off run in {where} of a checkout at commit {commit} (committed {date})"
+            words = (f"The figures are from the sign-off run in {where} of a checkout at commit {commit} "
+                     f"(committed {date})")
         else:
             words = f"The figures are from the sign-off run in {self.folder}"
         date = next((self.report[key] for key in ("date", "started", "finished") if key in self.report), None)
         words += f", run on {date}." if date else ". Its reports record no date."
-        words += (f" ``signoff run signoff/{CONFIGURATION}.toml`` (signoff {self.report.get('version', 'of unknown version')})"
+        version = self.report.get("version", "of unknown version")
+        words += (f" ``signoff run signoff/{CONFIGURATION}.toml`` (signoff {version})"
                   f" ended {self.report['verdict']}, and ``signoff run signoff/{CORE_CONFIGURATION}.toml`` ended"
                   f" {self.core_report['verdict']}")
         checks = [f"{name.upper()} {item['text']}" for name in ("drc", "lvs")
