@@ -331,3 +331,72 @@ def test_the_command_fails_on_a_missing_run(tmp_path, capsys):
     assert datasheet.main([str(tmp_path / "signoff"), "--doc", str(tmp_path)]) == 1
     assert "is missing" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def write_curves(folder, error=0.5):
+    temperature = np.arange(-40, 126)
+    rows = [f"{t},{1e6 + 4.3e3 * t},{1e6 + 4.3e3 * t},{error},{2 * error}" for t in temperature]
+    (folder / "model_curves.csv").write_text(datasheet.CURVES_HEADER + "\n" + "\n".join(rows) + "\n")
+
+
+def test_model_curves_of_a_run(tmp_path):
+    run = datasheet.Run(fake_run(tmp_path), CASES / "limits.toml")
+    folders = sorted((tmp_path / "hadtsense" / "spec" / "model").iterdir())
+    for index, folder in enumerate(folders):
+        write_curves(folder, 0.25 * index)
+    curves = run.curves()
+    assert sorted(curves) == ["fast", "tt"] and [len(runs) for runs in curves.values()] == [2, 2]
+    assert sorted(run["error_trim2_c"][0] for runs in curves.values() for run in runs) == [0.0, 0.25, 0.5, 0.75]
+
+
+def test_a_run_with_a_missing_or_wrong_curve_file_fails(tmp_path):
+    run = datasheet.Run(fake_run(tmp_path), CASES / "limits.toml")
+    model = tmp_path / "hadtsense" / "spec" / "model"
+    for folder in model.iterdir():
+        write_curves(folder)
+    (model / "fast_sample_2" / "model_curves.csv").unlink()
+    with pytest.raises(DatasheetError, match="fast_sample_2/model_curves.csv is missing"):
+        run.curves()
+    (model / "fast_sample_2" / "model_curves.csv").write_text((CASES / "curves_header.csv").read_text())
+    with pytest.raises(DatasheetError, match="does not begin with the header"):
+        run.curves()
+
+
+def oscillator(frequency, stop=10e-6, step=2e-9, vdd=1.8, width=10e-9):
+    time = np.arange(0, stop, step)
+    period = 1 / frequency
+    phase = time % period
+    ramp = np.where(phase < period - width, 0.61 * phase / (period - width), 0.0)
+    pulse = np.where(phase >= period - width, vdd, 0.0)
+    return time, ramp, pulse
+
+
+def write_supply(folder, frequencies):
+    for vdd, frequency in zip((1.62, 1.8, 1.98), frequencies):
+        time, ramp, pulse = oscillator(frequency, vdd=vdd)
+        rows = np.column_stack([time, pulse, ramp, np.full_like(time, 0.6), pulse])
+        text = " time v(fout) v(xdut.iosc) v(vref) v(xdut.xosc.dis)\n"
+        text += "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"
+        (folder / f"supply_{vdd:.2f}.txt".replace("1.", "1p")).write_text(text)
+
+
+def test_supply_frequencies_of_a_run(tmp_path):
+    run = datasheet.Run(fake_run(tmp_path), CASES / "limits.toml")
+    supply = tmp_path / "hadtsense" / "spec" / "supply"
+    chosen = {"tt": (0.9985e6, 1.0e6, 1.001e6), "slow": (0.74e6, 0.7385e6, 0.737e6), "fast": (1.45e6, 1.452e6, 1.455e6)}
+    for corner, frequencies in chosen.items():
+        write_supply(supply / f"{corner}_temp_27", frequencies)
+    found = run.supply()
+    for corner, frequencies in chosen.items():
+        assert found[corner] == pytest.approx(frequencies, rel=1e-3)
+    assert found["slow"][0] > found["slow"][2] and found["tt"][0] < found["tt"][2]
+
+
+def test_a_run_with_a_missing_supply_file_fails(tmp_path):
+    run = datasheet.Run(fake_run(tmp_path), CASES / "limits.toml")
+    supply = tmp_path / "hadtsense" / "spec" / "supply"
+    for corner in ("tt", "slow", "fast"):
+        write_supply(supply / f"{corner}_temp_27", (1e6, 1e6, 1e6))
+    (supply / "slow_temp_27" / "supply_1p98.txt").unlink()
+    with pytest.raises(DatasheetError, match="slow_temp_27.*supply_1p98.txt is missing"):
+        run.supply()

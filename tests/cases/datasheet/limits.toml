@@ -61,3 +61,20 @@ max = 2
 unit = "C"
 samples = 2
 about = "a row whose bench is not built"
+
+[[spec]]
+name = "supply_error"
+figure = "supply.error_c"
+max = 1.0
+unit = "C"
+at = {temp = 27}
+about = "supply sweep at 27 C"
+
+[[spec]]
+name = "trim_error"
+figure = "model.trim2_error_c"
+max = 2.0
+unit = "C"
+samples = 2
+corners = ["tt", "fast"]
+about = "error after the trim, two samples at two corners"
