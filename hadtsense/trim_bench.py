@@ -31,6 +31,7 @@ GAIN_BITS = 12
 HOT_C = 125.0
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
+REFERENCE = 0.6
 # VTB points a temperature, at the extrema of a Chebyshev polynomial over the taps' span and a
 # little beyond; seven points and a quintic missed by 2.7 and 6.9 ppm at ff with either passives
 SWEEP_POINTS = 9
@@ -44,6 +45,11 @@ MIRROR_ITERATIONS = 400
 # the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
 TRAN = (10e-9, 8e-6)
 FREQUENCY_SKIP = 1
+# the oscillator alone: step limit and whole periods measured after the first edge. The charge per
+# period is about that at tt and mid codes, and only sizes each run, which fails if it falls short
+STEP = 2.5e-9
+PERIODS = 3
+EXPECTED_CHARGE = 2.8e-12
 SUPERPOSITION_TOLERANCE = 2e-4
 # the whole mirror's mid-code output against the core deck's, which has no fine cells
 DECK_TOLERANCE = 1e-5
@@ -96,23 +102,23 @@ def fine_nodes(fine_bits):
     return ["fbot"] + [f"f{tap}" for tap in range(1, 1 << fine_bits)]
 
 
-def offset_deck(header, netlist, bits, fine_bits):
+def offset_deck(header, netlist, bits, fine_bits, temperatures=TEMPERATURES, supply=TRIM_VDD):
     """The DAC alone, one operating point a coarse code and temperature, printing VTB and every fine tap.
 
     The fine code stays at mid code's, so the fine tree adds the same offset at every operating point."""
-    lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
+    lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {supply:g}",
              "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
     for bit in range(bits):
-        lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else TRIM_VDD)
+        lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else supply)
     ports = " ".join(f"ofs{bit}" for bit in range(bits))
     lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
               "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
     taps = " ".join(f"v(xdac.{node})" for node in fine_nodes(fine_bits))
-    for temperature in TEMPERATURES:
+    for temperature in temperatures:
         lines.append(f"option temp={temperature:g}")
         for coarse in range(OFFSET_CODES >> fine_bits):
             code = coarse << fine_bits | OFFSET_MID & (1 << fine_bits) - 1
-            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else TRIM_VDD}" for bit in range(fine_bits, bits)]
+            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else supply:g}" for bit in range(fine_bits, bits)]
             lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -163,31 +169,33 @@ def sweep_voltages(voltages):
     return points
 
 
-def gain_drivers():
+def gain_drivers(supply=TRIM_VDD):
     # every deck starts with the same devices in the same order, because the kit draws mismatch
     # instance by instance: core and mirror then carry the same sample in each deck
     lines = []
     for bit in range(GAIN_BITS):
-        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
+        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else supply)
     return lines
 
 
-def core_deck(header, netlist, mirror, sweeps):
+def core_deck(header, netlist, mirror, sweeps, supply=TRIM_VDD, mirror_first=False):
     """Core and mirror at mid codes with VTB from a source and the ramp node held, one operating point a voltage.
 
     The mirror is the mid-code one, and the oscillator is left out: it only loads the mirror's bias
-    gates, and its comparator, poised at its threshold, slows every operating point."""
+    gates, and its comparator, poised at its threshold, slows every operating point. sweeps holds
+    the VTB points of each temperature, in the order run. mirror_first places the mirror ahead of
+    the core, which draws the mirror's mismatch as a deck without the core does."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    blocks = ["xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
+              f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
     lines = ["core and mirror over vtb", f".include {header}", f".include {netlist}", mirror,
-             f"vsupply vdd 0 {TRIM_VDD}", f"vtbsource vtb 0 {np.median(sweeps[TEMPERATURES[0]]):.7f}",
-             f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
-             "xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
-             f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
+             f"vsupply vdd 0 {supply:g}", f"vtbsource vtb 0 {np.median(next(iter(sweeps.values()))):.7f}",
+             f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(supply), *(blocks[::-1] if mirror_first else blocks)]
     # a reltol of 1e-3, and later 1e-4, let one operating point in a sweep settle 5 to 37 ppm off
     # the others after gmin stepping, more than the fit allows
     control = [f"option reltol={SWEEP_RELTOL:g}"]
     # each operating point starts afresh: a dc sweep from the last solution took longer here
-    for temperature in TEMPERATURES:
+    for temperature in sweeps:
         control.append(f"option temp={temperature:g}")
         for vtb in sweeps[temperature]:
             control += [f"alter vtbsource dc={vtb:.7f}", "op", f"echo point vtb {temperature:g} {vtb:.7f}",
@@ -246,12 +254,50 @@ def oscillation_deck(header, netlist, vtb_low, step=TRAN[0]):
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
+def run_length(ramp_current, periods=PERIODS):
+    """Time from the held ramp to its first edge, then the whole periods to be measured and one spare."""
+    if not ramp_current > 0:
+        raise BenchError(f"no run length for a ramp current of {ramp_current:g} A")
+    period = EXPECTED_CHARGE / ramp_current + T_FN
+    return (1 - RAMP_HOLD / REFERENCE + periods + 1) * period
+
+
+def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, core_ahead=False, name="oscillator"):
+    """The mid-code mirror and the oscillator, the mirror fed at its input from a source, one transient a temperature.
+
+    feeds maps each temperature to the core current fed in and the run's length. Each run starts
+    from an operating point with the ramp held at RAMP_HOLD and writes FOUT to NAME_TEMPERATURE.txt.
+    core_ahead places an unpowered core ahead of the mirror, for the mismatch of decks that hold the
+    core before the mirror; it doubles the run's time."""
+    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    lines = ["oscillator alone", f".include {header}", f".include {netlist}", mirror, f"vsupply vdd 0 {supply:g}",
+             f"vbandgap vbg 0 {REFERENCE:g}", "rbandgap vbg vref 1k", f"isource iin 0 {next(iter(feeds.values()))[0]:.10e}",
+             *gain_drivers(supply), *(["xcore 0 0 0 0 hadt_core"] if core_ahead else []),
+             f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid", "xosc vdd 0 vref iosc vpb vpc fout hadt_osc",
+             "cload fout 0 50f",
+             # estimated wire loads, as the benches of the whole circuit place them
+             "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
+             # an operating point poised at the comparator's threshold delayed the first edge by two periods
+             f".ic v(iosc)={RAMP_HOLD}"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)"]
+    for temperature, (current, stop) in feeds.items():
+        control += [f"option temp={temperature:g}", f"alter isource dc={current:.10e}", f"tran {step:g} {stop:.4g}",
+                    f"wrdata {name}_{temperature:g}.txt v(fout)", "destroy all"]
+    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+
+def oscillator_frequency(folder, name, temperature, periods=PERIODS):
+    """Frequency over the whole periods after the first edge of one run of the oscillator deck."""
+    table = measure.read_table(Path(folder) / f"{name}_{temperature:g}.txt")
+    return measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), skip=0, count=periods)
+
+
 def gain_probes():
     """The code with every leg on, whose switch currents give the legs, and whole codes to check that legs add."""
     return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
-def offset_voltages(text, fine_bits):
+def offset_voltages(text, fine_bits, temperatures=TEMPERATURES):
     """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
 
     The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
@@ -270,7 +316,7 @@ def offset_voltages(text, fine_bits):
 
     voltages = {}
     names = ["vtb"] + [f"xdac.{node}" for node in fine_nodes(fine_bits)]
-    for temperature in TEMPERATURES:
+    for temperature in temperatures:
         values = np.zeros(OFFSET_CODES)
         for coarse in range(coarse_codes):
             block = blocks.get((temperature, coarse))

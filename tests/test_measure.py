@@ -28,6 +28,16 @@ def test_frequency_of_a_pulse_train_is_not_half_or_double():
     assert measure.frequency(time, values) == pytest.approx(0.8e6, rel=1e-3)
 
 
+def test_frequency_over_a_count_of_periods_ignores_the_rest():
+    # periods of 1.0 us, then 1.5 us: three periods after the first edge see only the first kind
+    edges = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 5.0e-6, 6.5e-6]
+    time, values = pulse_train(edges, 50e-9, 7e-6)
+    assert measure.frequency(time, values, skip=0, count=3) == pytest.approx(1.0e6, rel=1e-3)
+    assert measure.frequency(time, values, skip=1, count=4) == pytest.approx(4 / 5.0e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.frequency(time, values, skip=0, count=6)
+
+
 def test_a_runt_pulse_between_periods_fails():
     starts = list(np.arange(0.5e-6, 14e-6, 1.25e-6))
     time, values = pulse_train(starts, 50e-9, 15e-6)
