@@ -33,6 +33,71 @@ class Part:
         current = self.current(temperature, offset, gain)
         return 1.0 / (self.charge(temperature) / current + self.fixed_delay)
 
+    def continuous_frequency(self, temperature, offset, ratio):
+        """Frequency at a fractional offset code and a gain ratio against the mid code, as if both were continuous."""
+        current = ratio * self.ramp_current(temperature, offset)
+        return 1.0 / (self.charge(temperature) / current + self.fixed_delay)
+
+
+class TemperatureTable:
+    """Values simulated at a few temperatures, and the polynomial through all of them in between.
+
+    values holds one row for each temperature, a number or a row of numbers. Outside the simulated
+    span the table refuses, and with nodes_only it gives the simulated rows alone."""
+
+    def __init__(self, temperatures, values, nodes_only=False):
+        temperatures = np.asarray(temperatures, float)
+        values = np.asarray(values, float)
+        order = np.argsort(temperatures)
+        self.temperatures, self.values = temperatures[order], values[order]
+        self.nodes_only = nodes_only
+        if len(self.temperatures) < (1 if nodes_only else 2) or len(self.values) != len(self.temperatures):
+            raise ValueError(f"{len(self.values)} rows for {len(self.temperatures)} temperatures")
+        if np.any(np.diff(self.temperatures) <= 0) or not np.all(np.isfinite(self.values)):
+            raise ValueError("temperatures that repeat, or values that are not finite")
+        self.centre = (self.temperatures[-1] + self.temperatures[0]) / 2
+        self.half = max((self.temperatures[-1] - self.temperatures[0]) / 2, 1.0)
+        degree = len(self.temperatures) - 1
+        self.coefficients = np.polynomial.polynomial.polyfit(self.scaled(self.temperatures), self.values, degree)
+
+    def scaled(self, temperature):
+        return (np.asarray(temperature, float) - self.centre) / self.half
+
+    def __call__(self, temperature):
+        temperature = np.asarray(temperature, float)
+        if self.nodes_only:
+            index = np.argmin(np.abs(temperature[..., None] - self.temperatures), axis=-1)
+            if np.any(np.abs(self.temperatures[index] - temperature) > 1e-9):
+                raise ValueError(f"only {', '.join(f'{value:g}' for value in self.temperatures)} C were simulated")
+            return self.values[index]
+        if np.any(temperature < self.temperatures[0] - 1e-9) or np.any(temperature > self.temperatures[-1] + 1e-9):
+            raise ValueError(f"outside the simulated span of {self.temperatures[0]:g} to {self.temperatures[-1]:g} C")
+        result = np.polynomial.polynomial.polyval(self.scaled(temperature), self.coefficients)
+        # a row of values puts its own axis first, so move it last
+        return np.moveaxis(result, 0, -1) if self.values.ndim > 1 else result
+
+
+class RampTable:
+    """I_ramp over temperature and every offset code, from a TemperatureTable of rows of codes.
+
+    A fractional offset code lies on the straight line between its two neighbours."""
+
+    def __init__(self, temperatures, currents, nodes_only=False):
+        self.table = TemperatureTable(temperatures, currents, nodes_only)
+        if self.table.values.shape[1:] != (OFFSET_CODES,):
+            raise ValueError(f"rows of {self.table.values.shape[1:]} currents against {OFFSET_CODES} offset codes")
+        if not np.all(self.table.values > 0):
+            raise ValueError("a ramp current that is not positive")
+
+    def __call__(self, temperature, offset):
+        offset = float(offset)
+        if not 0 <= offset <= OFFSET_CODES - 1:
+            raise ValueError(f"offset code {offset:g} outside 0 to {OFFSET_CODES - 1}")
+        rows = self.table(temperature)
+        low = min(int(np.floor(offset)), OFFSET_CODES - 2)
+        share = offset - low
+        return (1 - share) * rows[..., low] + share * rows[..., low + 1]
+
 
 def check_codes(offset, gain):
     """Pins take whole codes inside their ranges, and nothing else."""

@@ -32,6 +32,7 @@ HOT_C = 125.0
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
 REFERENCE = 0.6
+BANDGAP_SERIES = 1e3
 # VTB points a temperature, at the extrema of a Chebyshev polynomial over the taps' span and a
 # little beyond; seven points and a quintic missed by 2.7 and 6.9 ppm at ff with either passives
 SWEEP_POINTS = 9
@@ -119,7 +120,7 @@ def offset_deck(header, netlist, bits, fine_bits, temperatures=TEMPERATURES, sup
         for coarse in range(OFFSET_CODES >> fine_bits):
             code = coarse << fine_bits | OFFSET_MID & (1 << fine_bits) - 1
             lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else supply:g}" for bit in range(fine_bits, bits)]
-            lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) {taps}"]
+            lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) v(vref) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -262,16 +263,25 @@ def run_length(ramp_current, periods=PERIODS):
     return (1 - RAMP_HOLD / REFERENCE + periods + 1) * period
 
 
+def reference_load(reference):
+    """Current that the DAC's string draws through the bandgap's 1 kohm, from VREF as the offset deck reads it."""
+    return (REFERENCE - reference) / BANDGAP_SERIES
+
+
 def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, core_ahead=False, name="oscillator"):
     """The mid-code mirror and the oscillator, the mirror fed at its input from a source, one transient a temperature.
 
-    feeds maps each temperature to the core current fed in and the run's length. Each run starts
-    from an operating point with the ramp held at RAMP_HOLD and writes FOUT to NAME_TEMPERATURE.txt.
-    core_ahead places an unpowered core ahead of the mirror, for the mismatch of decks that hold the
-    core before the mirror; it doubles the run's time."""
+    feeds maps each temperature to the core current fed in, VREF as the DAC leaves it, and the run's
+    length. The DAC's string is stood in for by its current drawn from VREF, since it lowers the
+    comparator's threshold by about 2 mV, which is 0.33 % of f. Each run starts from an operating
+    point with the ramp held at RAMP_HOLD and writes FOUT to NAME_TEMPERATURE.txt. core_ahead places
+    an unpowered core ahead of the mirror, for the mismatch of decks that hold the core before the
+    mirror; it doubles the run's time."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    current, reference, _ = next(iter(feeds.values()))
     lines = ["oscillator alone", f".include {header}", f".include {netlist}", mirror, f"vsupply vdd 0 {supply:g}",
-             f"vbandgap vbg 0 {REFERENCE:g}", "rbandgap vbg vref 1k", f"isource iin 0 {next(iter(feeds.values()))[0]:.10e}",
+             f"vbandgap vbg 0 {REFERENCE:g}", f"rbandgap vbg vref {BANDGAP_SERIES:g}",
+             f"iload vref 0 {reference_load(reference):.10e}", f"isource iin 0 {current:.10e}",
              *gain_drivers(supply), *(["xcore 0 0 0 0 hadt_core"] if core_ahead else []),
              f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid", "xosc vdd 0 vref iosc vpb vpc fout hadt_osc",
              "cload fout 0 50f",
@@ -280,8 +290,9 @@ def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, 
              # an operating point poised at the comparator's threshold delayed the first edge by two periods
              f".ic v(iosc)={RAMP_HOLD}"]
     control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)"]
-    for temperature, (current, stop) in feeds.items():
-        control += [f"option temp={temperature:g}", f"alter isource dc={current:.10e}", f"tran {step:g} {stop:.4g}",
+    for temperature, (current, reference, stop) in feeds.items():
+        control += [f"option temp={temperature:g}", f"alter isource dc={current:.10e}",
+                    f"alter iload dc={reference_load(reference):.10e}", f"tran {step:g} {stop:.4g}",
                     f"wrdata {name}_{temperature:g}.txt v(fout)", "destroy all"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
@@ -297,12 +308,8 @@ def gain_probes():
     return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
-def offset_voltages(text, fine_bits, temperatures=TEMPERATURES):
-    """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
-
-    The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
-    tap it selects. That offset is read at mid code and applied to every tap."""
-    fine_codes, coarse_codes = 1 << fine_bits, OFFSET_CODES >> fine_bits
+def tap_blocks(text):
+    """Voltages printed by the offset deck, by temperature and coarse code."""
     blocks, key = {}, None
     for line in text.splitlines():
         found = re.match(r"^temperature (\S+) coarse (\d+)\s*$", line.strip())
@@ -313,7 +320,30 @@ def offset_voltages(text, fine_bits, temperatures=TEMPERATURES):
         found = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)", line.strip(), re.I)
         if found and key is not None:
             blocks[key][found[1].lower()] = float(found[2])
+    return blocks
 
+
+def reference_voltages(text, fine_bits, temperatures=TEMPERATURES):
+    """VREF behind its 1 kohm with the DAC's string drawn from it, at the mid code of each temperature."""
+    blocks = tap_blocks(text)
+    references = {}
+    for temperature in temperatures:
+        value = blocks.get((temperature, OFFSET_MID >> fine_bits), {}).get("vref")
+        if value is None:
+            raise BenchError(f"no VREF read at mid code and {temperature:g} C")
+        if not REFERENCE - 0.05 < value <= REFERENCE:
+            raise BenchError(f"VREF of {value:g} V at {temperature:g} C, which the DAC cannot draw from {REFERENCE:g} V")
+        references[temperature] = value
+    return references
+
+
+def offset_voltages(text, fine_bits, temperatures=TEMPERATURES):
+    """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
+
+    The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
+    tap it selects. That offset is read at mid code and applied to every tap."""
+    fine_codes, coarse_codes = 1 << fine_bits, OFFSET_CODES >> fine_bits
+    blocks = tap_blocks(text)
     voltages = {}
     names = ["vtb"] + [f"xdac.{node}" for node in fine_nodes(fine_bits)]
     for temperature in temperatures:
@@ -418,12 +448,12 @@ def gap_reading(gap_pct, frequency):
     return (27.0 - T_0N) / F_27 * frequency * gap_pct / 100 * (1 - T_FN * frequency)
 
 
-def gain_figures(points, mid_code=None):
-    """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
+def leg_sums(points, checks=()):
+    """Output of every gain code at the upper trim point, as the base and the legs that the code turns on.
 
-    mid_code is the core deck's output at mid codes and the upper trim point, which the mirror deck
-    must repeat."""
-    every, checks = gain_probes()
+    The base is the output with every leg on less the switch currents of the legs. Each code in
+    checks must agree with its own operating point."""
+    every = GAIN_CODES - 1
     legs = np.array([point_value(points, ("leg", TRIM_HIGH_C, every, bit)) for bit in range(GAIN_BITS)])
     base = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, every)) - legs.sum()
     if not base > 0:
@@ -431,10 +461,20 @@ def gain_figures(points, mid_code=None):
     codes = np.arange(GAIN_CODES)
     bits = (codes[:, None] >> np.arange(GAIN_BITS)) & 1
     added = base + bits @ legs
-    for code in [GAIN_MID, *checks]:
+    for code in checks:
         measured = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, code))
         if abs(added[code] / measured - 1) > SUPERPOSITION_TOLERANCE:
             raise BenchError(f"gain legs do not add at code {code}: {added[code]:.6g} against {measured:.6g}")
+    return added
+
+
+def gain_figures(points, mid_code=None):
+    """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
+
+    mid_code is the core deck's output at mid codes and the upper trim point, which the mirror deck
+    must repeat."""
+    every, checks = gain_probes()
+    added = leg_sums(points, [GAIN_MID, *checks])
     relative = added / added[GAIN_MID]
     if mid_code is not None:
         measured = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, GAIN_MID))
@@ -513,8 +553,8 @@ def figures(by_code, points, frequency):
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def run(folder, name, text):
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+def run(folder, name, text, init=SPICE_INIT):
+    (folder / ".spiceinit").write_text(init)
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
@@ -524,14 +564,14 @@ def run(folder, name, text):
     return done.stdout
 
 
-def time_step(text):
+def time_step(text, limit=TRAN[0]):
     """The transient's step limit from a SPICE number such as 2.5n, for a convergence run."""
     found = re.fullmatch(r"\s*([0-9.]+(?:e-?\d+)?)\s*([munp]?)s?\s*", text, re.I)
     if not found:
         raise BenchError(f"unreadable time step {text!r}")
     value = float(found[1]) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[found[2].lower()]
-    if not 0 < value <= TRAN[0]:
-        raise BenchError(f"a time step of {value:g} s is not finer than the bench's own {TRAN[0]:g} s")
+    if not 0 < value <= limit:
+        raise BenchError(f"a time step of {value:g} s is not finer than the bench's own {limit:g} s")
     return value
 
 
