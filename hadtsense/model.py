@@ -48,11 +48,11 @@ class TemperatureTable:
     def __init__(self, temperatures, values, nodes_only=False):
         temperatures = np.asarray(temperatures, float)
         values = np.asarray(values, float)
+        if len(temperatures) < (1 if nodes_only else 2) or len(values) != len(temperatures):
+            raise ValueError(f"{len(values)} rows for {len(temperatures)} temperatures")
         order = np.argsort(temperatures)
         self.temperatures, self.values = temperatures[order], values[order]
         self.nodes_only = nodes_only
-        if len(self.temperatures) < (1 if nodes_only else 2) or len(self.values) != len(self.temperatures):
-            raise ValueError(f"{len(self.values)} rows for {len(self.temperatures)} temperatures")
         if np.any(np.diff(self.temperatures) <= 0) or not np.all(np.isfinite(self.values)):
             raise ValueError("temperatures that repeat, or values that are not finite")
         self.centre = (self.temperatures[-1] + self.temperatures[0]) / 2

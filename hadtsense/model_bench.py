@@ -182,15 +182,23 @@ def comparator_noise_deck(header, netlist, mirror, blocks):
 def spectrum(table, name="onoise_spectrum"):
     """Frequencies and a noise density of a wrdata table of a .noise run, checked."""
     frequency, density = measure.column(table, "frequency"), measure.column(table, name)
-    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise measure.MeasureError("noise frequencies that do not rise from above zero")
-    if np.any(density < 0):
-        raise measure.MeasureError(f"a negative density in {name}")
+    check_spectrum(frequency, density)
     return frequency, density
+
+
+def check_spectrum(frequency, density):
+    frequency, density = np.asarray(frequency, float), np.asarray(density, float)
+    if frequency.shape != density.shape or len(frequency) < 2:
+        raise measure.MeasureError("a noise spectrum of fewer than two points, or of unequal columns")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise measure.MeasureError("noise frequencies that do not rise from above zero")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise measure.MeasureError("a noise density that is negative or not finite")
 
 
 def log_grid(frequency, density, points=2000):
     """The squared density on a dense logarithmic grid, as straight lines in log-log between the points."""
+    check_spectrum(frequency, density)
     grid = np.logspace(np.log10(frequency[0]), np.log10(frequency[-1]),
                        int(points * np.log10(frequency[-1] / frequency[0])) + 2)
     power = np.maximum(np.asarray(density, float) ** 2, 1e-300)

@@ -8,9 +8,10 @@ VTB from a source and the ramp node held at mid-ramp so that the current into it
 swept in VTB over the span of those taps at each temperature, and the DAC's voltages are looked up
 on that sweep. VTB drives only a MOS gate, so the source stands in for the DAC without loading
 it. The mirror alone, fed with the core's current at the upper trim point, gives each gain leg as
-the current of its own switch in one run with every leg on. One transient of core, mirror and
-oscillator at mid codes and the lower trim point gives the charge per period
-Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
+the current of its own switch in one run with every leg on. One transient of the mid-code mirror
+and the oscillator at the lower trim point, fed with the core's current there, gives the charge
+per period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as
+f = 1 / (Q / I_osc + t_fn).
 The offset code follows from the ratio at the two trim temperatures and the gain code from the
 reading at the upper one, with the arithmetic of the tester.
 """
@@ -42,10 +43,6 @@ FIT_DEGREE = 6
 FIT_TOLERANCE = 2e-6
 SWEEP_RELTOL = 1e-6
 MIRROR_ITERATIONS = 400
-# the charge per period only has to hold a gain code to a few codes, so five periods are enough;
-# the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
-TRAN = (10e-9, 8e-6)
-FREQUENCY_SKIP = 1
 # the oscillator alone: step limit and whole periods measured after the first edge. The charge per
 # period is about that at tt and mid codes, and only sizes each run, which fails if it falls short
 STEP = 2.5e-9
@@ -235,23 +232,6 @@ def mirror_deck(header, netlist, switches, cores):
     point(TRIM_HIGH_C, every, legs=True)
     control += [f"option temp={HOT_C:g}", f"alter isource dc={cores[HOT_C]:.10e}"]
     point(HOT_C, 0, legs=True)
-    return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
-
-
-def oscillation_deck(header, netlist, vtb_low, step=TRAN[0]):
-    """Core, mirror and oscillator at mid gain and the lower trim point, VTB from a source at the DAC's
-    mid-code voltage: the one transient of the sample, which gives its charge per period."""
-    gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
-    lines = ["oscillator at mid codes", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
-             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", f"vtbsource vtb 0 {vtb_low:.7f}", *gain_drivers()]
-    lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
-              "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
-              # estimated wire loads, as the benches of the whole circuit place them
-              "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
-              # an operating point poised at the comparator's threshold delayed the first edge by two periods
-              ".ic v(iosc)=0", f".temp {TRIM_LOW_C:g}"]
-    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"tran {step:g} {TRAN[1]:g}",
-               "wrdata trim_oscillation.txt v(fout)"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
@@ -564,7 +544,7 @@ def run(folder, name, text, init=SPICE_INIT):
     return done.stdout
 
 
-def time_step(text, limit=TRAN[0]):
+def time_step(text, limit=STEP):
     """The transient's step limit from a SPICE number such as 2.5n, for a convergence run."""
     found = re.fullmatch(r"\s*([0-9.]+(?:e-?\d+)?)\s*([munp]?)s?\s*", text, re.I)
     if not found:
@@ -580,22 +560,24 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     early = {}
     try:
-        step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else TRAN[0]
+        step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else STEP
         cells = Path(netlist).read_text()
         bits, fine_bits = dac_taps(cells)
-        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist, bits, fine_bits)), fine_bits)
+        text = run(folder, "offset", offset_deck(header, netlist, bits, fine_bits))
+        voltages = offset_voltages(text, fine_bits)
         points = read_points(run(folder, "core", core_deck(header, netlist, mid_code_mirror(cells), sweep_voltages(voltages))))
         by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
                    for temperature in TEMPERATURES}
         cores = {temperature: float(sweep_currents(sweep_table(points, temperature, "core"),
                                                    voltages[temperature][OFFSET_MID:OFFSET_MID + 1])[0])
-                 for temperature in (TRIM_HIGH_C, HOT_C)}
+                 for temperature in (TRIM_LOW_C, TRIM_HIGH_C, HOT_C)}
         points.update(read_points(run(folder, "mirror", mirror_deck(header, netlist, leg_switches(cells), cores))))
         early = gain_figures(points, by_code[TRIM_HIGH_C][OFFSET_MID])[1]
-        run(folder, "oscillation", oscillation_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID], step))
-        table = measure.read_table(folder / "trim_oscillation.txt")
-        frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"),
-                                      skip=FREQUENCY_SKIP)
+        feeds = {TRIM_LOW_C: (cores[TRIM_LOW_C], reference_voltages(text, fine_bits)[TRIM_LOW_C],
+                              run_length(by_code[TRIM_LOW_C][OFFSET_MID]))}
+        run(folder, "oscillation", oscillator_deck(header, netlist, mid_code_mirror(cells), feeds, step=step,
+                                                   core_ahead=True))
+        frequency = oscillator_frequency(folder, "oscillator", TRIM_LOW_C)
         early["freq_30c_mhz"] = frequency / 1e6
         early["gain_needed_mid_code"] = mid_code_gain(by_code, frequency)
         values = figures(by_code, points, frequency)

@@ -126,10 +126,12 @@ def test_decks_read_the_header_and_netlist():
     sweeps = {temperature: SWEEP for temperature in trim_bench.TEMPERATURES}
     cores = {temperature: 3e-6 for temperature in trim_bench.TEMPERATURES}
     switches = {bit: f"xmout_{bit}" for bit in range(12)}
+    feeds = {30.0: (3.6e-6, 0.598, 4.4e-6)}
     for text in (trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 4),
                  trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps),
                  trim_bench.mirror_deck("/run/header.spice", "/run/cells.spice", switches, cores),
-                 trim_bench.oscillation_deck("/run/header.spice", "/run/cells.spice", 0.45)):
+                 trim_bench.oscillator_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR),
+                                            feeds, core_ahead=True)):
         assert ".include /run/header.spice" in text and ".include /run/cells.spice" in text
 
 
@@ -419,7 +421,7 @@ def test_decks_start_alike_so_mismatch_draws_agree():
 
     core = devices(trim_bench.core_deck("h", "n", "", sweeps))
     mirror = devices(trim_bench.mirror_deck("h", "n", switches, cores))
-    oscillation = devices(trim_bench.oscillation_deck("h", "n", 0.45))
+    oscillation = devices(trim_bench.oscillator_deck("h", "n", "", {30.0: (3.6e-6, 0.598, 4.4e-6)}, core_ahead=True))
     assert core[:26] == mirror[:26] == oscillation[:26]
     assert core[24:26] == ["xcore", "xmirror"]
 
@@ -444,3 +446,79 @@ def test_time_step_reads_spice_numbers_finer_than_the_bench():
     for text in ("20n", "fast", ""):
         with pytest.raises(BenchError):
             trim_bench.time_step(text)
+
+
+# the oscillator alone and the DAC's load on VREF
+
+def test_run_length_holds_the_first_edge_the_periods_and_one_spare():
+    period = trim_bench.EXPECTED_CHARGE / 2.8e-6 + T_FN
+    assert trim_bench.run_length(2.8e-6) == pytest.approx((0.5 + trim_bench.PERIODS + 1) * period)
+    assert trim_bench.run_length(5.6e-6) < trim_bench.run_length(2.8e-6) / 1.9
+    with pytest.raises(BenchError):
+        trim_bench.run_length(0.0)
+
+
+def test_oscillator_deck_runs_each_temperature_with_its_own_feed():
+    feeds = {-40.0: (2.6e-6, 0.5979, 6e-6), 125.0: (5.1e-6, 0.5981, 3e-6)}
+    text = trim_bench.oscillator_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), feeds,
+                                      supply=1.62, name="corner_oscillator")
+    assert ".include /run/header.spice" in text and "vsupply vdd 0 1.62" in text
+    assert ".ic v(iosc)=0.3" in text and "klu" not in text and "xcore" not in text
+    assert "option temp=-40\nalter isource dc=2.6000000000e-06\nalter iload dc=2.1000000000e-06\ntran 2.5e-09 6e-06" in text
+    assert "alter iload dc=1.9000000000e-06\ntran 2.5e-09 3e-06" in text
+    assert "wrdata corner_oscillator_-40.txt v(fout)" in text and "wrdata corner_oscillator_125.txt v(fout)" in text
+    assert text.index("xmirror") < text.index("xosc")
+    ahead = trim_bench.oscillator_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), feeds,
+                                       core_ahead=True)
+    assert ahead.index("xcore 0 0 0 0 hadt_core") < ahead.index("xmirror")
+
+
+def pulses(path, period, count, first=0.4e-6, step=1e-9):
+    time = np.arange(0, first + count * period, step)
+    values = np.where(((time - first) % period < 20e-9) & (time >= first), 1.8, 0.0)
+    path.write_text("time v(fout)\n" + "\n".join(f"{t:.9e} {v:.3f}" for t, v in zip(time, values)) + "\n")
+
+
+def test_oscillator_frequency_over_three_periods_after_the_first_edge(tmp_path):
+    pulses(tmp_path / "oscillator_30.txt", 0.98e-6, 4.5)
+    assert trim_bench.oscillator_frequency(tmp_path, "oscillator", 30.0) == pytest.approx(1 / 0.98e-6, rel=1e-3)
+    pulses(tmp_path / "oscillator_110.txt", 0.98e-6, 2.5)
+    with pytest.raises(trim_bench.measure.MeasureError):
+        trim_bench.oscillator_frequency(tmp_path, "oscillator", 110.0)
+    with pytest.raises(trim_bench.measure.MeasureError):
+        trim_bench.oscillator_frequency(tmp_path, "oscillator", 125.0)
+
+
+def test_reference_voltages_at_mid_code():
+    listing = tap_listing(trim_bench.TEMPERATURES)
+    with_reference = listing.replace("temperature 30 coarse 8\nv(vtb)", "temperature 30 coarse 8\nv(vref) = 5.979e-01\nv(vtb)")
+    assert trim_bench.reference_voltages(with_reference, 4, [30.0]) == {30.0: pytest.approx(0.5979)}
+    assert trim_bench.reference_load(0.5979) == pytest.approx(2.1e-6)
+    with pytest.raises(BenchError):
+        trim_bench.reference_voltages(with_reference, 4, [30.0, 110.0])
+    for wrong in ("6.001e-01", "5.400e-01"):
+        with pytest.raises(BenchError):
+            trim_bench.reference_voltages(with_reference.replace("5.979e-01", wrong), 4, [30.0])
+
+
+def test_decks_at_another_supply_and_temperatures():
+    text = trim_bench.offset_deck("/run/header.spice", "/run/cells.spice", 8, 4, temperatures=(-5.0, 70.0), supply=1.98)
+    assert "vsupply vdd 0 1.98" in text and "option temp=-5\n" in text and "option temp=70\n" in text
+    assert "option temp=30" not in text and "alter vofs7 dc=1.98" in text and "v(vref)" in text
+    sweeps = {70.0: SWEEP, -5.0: SWEEP}
+    core = trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps,
+                                supply=1.62, mirror_first=True)
+    assert "vsupply vdd 0 1.62" in core and core.index("option temp=70") < core.index("option temp=-5")
+    assert core.index("xmirror") < core.index("xcore")
+    assert "vgain0 gain0_b 0 1.62" in core
+    plain = trim_bench.core_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), sweeps)
+    assert plain.index("xcore") < plain.index("xmirror")
+
+
+def test_leg_sums_add_the_legs_to_the_base():
+    by_code, points, frequency = part()
+    added = trim_bench.leg_sums(points, [GAIN_MID])
+    assert added[0] > 0 and added[3] - added[0] == pytest.approx(points[("leg", 110.0, 4095, 0)] + points[("leg", 110.0, 4095, 1)])
+    points[("gain", 110.0, OFFSET_MID, GAIN_MID)] *= 1.01
+    with pytest.raises(BenchError):
+        trim_bench.leg_sums(points, [GAIN_MID])
