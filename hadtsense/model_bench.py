@@ -6,10 +6,13 @@ offset DAC alone gives V_TB of every code, and core and mid-code mirror with V_T
 the ramp node held give I_ramp of every offset code at each temperature of the run. The whole mirror
 with every leg on gives the gain ratio of every code at 110 C and 1.8 V. The oscillator alone (the
 mid-code mirror and hadt_osc, fed at the mirror's input with the core current of the same
-temperature and mid offset code) gives the charge per period Q = (1/f - t_fn) I_ramp at -40, 30,
-110 and 125 C, because the comparator's delay neither scales as 1/I_osc nor stays fixed over
-temperature. At the corner's supply I_ramp is interpolated over GRID and Q through its four
-temperatures.
+temperature and mid offset code, and VREF loaded by the DAC's string) gives the charge per period
+Q = (1/f - t_fn) I_ramp at -40, 30, 110 and 125 C, because the comparator's delay neither scales as
+1/I_osc nor stays fixed over temperature. At the corner's supply I_ramp is the polynomial through
+every temperature of GRID, and Q the cubic through its four.
+
+The two-point error at its worst temperature is also split into the terms that add up to it: the
+trim at 1.8 V, Q over temperature, the mirror's ratio over temperature and the core's own bow.
 
 The period jitter is an estimate from .noise: ngspice's devices are silent in a transient, and it
 has no periodic noise analysis. The ramp current's noise is integrated over one charge of the
@@ -25,7 +28,7 @@ same number in the trim bench.
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -79,28 +82,51 @@ def gains():
 def block_runs(folder, header, netlist, cells, supply, temperatures, oscillators, step, name):
     """Offset DAC, core with mirror, and oscillator alone at one supply, named name_offset and so on."""
     bits, fine_bits = trim_bench.dac_taps(cells)
-    text = run(folder, f"{name}_offset", trim_bench.offset_deck(header, netlist, bits, fine_bits, temperatures, supply))
-    voltages = trim_bench.offset_voltages(text, fine_bits, temperatures)
-    references = trim_bench.reference_voltages(text, fine_bits, temperatures)
+    run(folder, f"{name}_offset", trim_bench.offset_deck(header, netlist, bits, fine_bits, temperatures, supply))
+    voltages, references = read_offset(folder, name, fine_bits, temperatures)
 
     mirror = trim_bench.mid_code_mirror(cells)
     deck = trim_bench.core_deck(header, netlist, mirror, trim_bench.sweep_voltages(voltages), supply, mirror_first=True)
-    points = trim_bench.read_points(run(folder, f"{name}_core", deck))
-    ramp = {temperature: trim_bench.sweep_currents(trim_bench.sweep_table(points, temperature), voltages[temperature])
-            for temperature in temperatures}
-    core = {temperature: float(trim_bench.sweep_currents(trim_bench.sweep_table(points, temperature, "core"),
-                                                         voltages[temperature][OFFSET_MID:OFFSET_MID + 1])[0])
-            for temperature in temperatures}
+    run(folder, f"{name}_core", deck)
+    ramp, core = read_core(folder, name, voltages)
 
     feeds = {temperature: (core[temperature], references[temperature], trim_bench.run_length(ramp[temperature][OFFSET_MID]))
              for temperature in oscillators}
     run(folder, f"{name}_oscillator", trim_bench.oscillator_deck(header, netlist, mirror, feeds, supply, step,
                                                                  name=f"{name}_oscillator"))
+    return Blocks(supply, voltages, references, ramp, core, read_charge(folder, name, ramp, oscillators))
+
+
+def read_offset(folder, name, fine_bits, temperatures):
+    text = (Path(folder) / f"{name}_offset.log").read_text()
+    return (trim_bench.offset_voltages(text, fine_bits, temperatures),
+            trim_bench.reference_voltages(text, fine_bits, temperatures))
+
+
+def read_core(folder, name, voltages):
+    """I_ramp of every offset code and the core's current at mid code, by temperature."""
+    points = trim_bench.read_points((Path(folder) / f"{name}_core.log").read_text())
+    ramp, core = {}, {}
+    for temperature, values in voltages.items():
+        ramp[temperature] = trim_bench.sweep_currents(trim_bench.sweep_table(points, temperature), values)
+        core[temperature] = float(trim_bench.sweep_currents(trim_bench.sweep_table(points, temperature, "core"),
+                                                            values[OFFSET_MID:OFFSET_MID + 1])[0])
+    return ramp, core
+
+
+def read_charge(folder, name, ramp, oscillators):
     charge = {}
     for temperature in oscillators:
         frequency = trim_bench.oscillator_frequency(folder, f"{name}_oscillator", temperature)
         charge[temperature] = (1 / frequency - T_FN) * ramp[temperature][OFFSET_MID]
-    return Blocks(supply, voltages, references, ramp, core, charge)
+    return charge
+
+
+def read_blocks(folder, cells, supply, temperatures, oscillators, name):
+    """The blocks of a finished run, from its listings and waveforms."""
+    voltages, references = read_offset(folder, name, trim_bench.dac_taps(cells)[1], temperatures)
+    ramp, core = read_core(folder, name, voltages)
+    return Blocks(supply, voltages, references, ramp, core, read_charge(folder, name, ramp, oscillators))
 
 
 def legs_deck(header, netlist, switches, current, supply=TRIM_VDD):
@@ -344,6 +370,43 @@ def quantisation(corner, tester_part):
     return float(np.max(np.abs(rounded - exact)))
 
 
+def held(blocks, charge=False, mirror=False):
+    """The runs with Q held at its 30 C value, or with I_ramp following the core's current at the
+    mirror's ratio of 30 C."""
+    ramp = blocks.ramp
+    if mirror:
+        ratio = blocks.ramp[TRIM_LOW_C][OFFSET_MID] / blocks.core[TRIM_LOW_C]
+        ramp = {temperature: values * ratio * blocks.core[temperature] / values[OFFSET_MID]
+                for temperature, values in ramp.items()}
+    charges = {temperature: blocks.charge[TRIM_LOW_C] for temperature in blocks.charge} if charge else blocks.charge
+    return replace(blocks, ramp=ramp, charge=charges)
+
+
+def trimmed_error(corner_runs, trim_runs, ratios, temperatures):
+    """Error at the corner's supply after the tester's arithmetic on exact frequencies, with continuous codes."""
+    corner = part(corner_runs, ratios)
+    tester_part = corner if trim_runs is corner_runs else part(trim_runs, ratios, nodes_only=True)
+    offset, ratio = continuous_codes(tester_part)
+    return trim.reading(corner.continuous_frequency(temperatures, offset, ratio)) - np.asarray(temperatures, float)
+
+
+def error_terms(corner_runs, trim_runs, ratios, temperature):
+    """The two-point error at one temperature with continuous codes, split into terms that add up to it.
+
+    Each term is the change of the error when its cause is taken away, one after the other: the
+    trim at 1.8 V (supply), Q over temperature (charge), the mirror's ratio over temperature
+    (mirror), and last the core current's own bow (core)."""
+    steps = [trimmed_error(corner_runs, trim_runs, ratios, temperature),
+             trimmed_error(corner_runs, corner_runs, ratios, temperature)]
+    flat = held(corner_runs, charge=True)
+    steps.append(trimmed_error(flat, flat, ratios, temperature))
+    core = held(corner_runs, charge=True, mirror=True)
+    steps.append(trimmed_error(core, core, ratios, temperature))
+    steps = [float(step) for step in steps]
+    return {"supply_term_c": steps[0] - steps[1], "charge_term_c": steps[1] - steps[2],
+            "mirror_term_c": steps[2] - steps[3], "core_term_c": steps[3]}
+
+
 def nonlinearity(corner):
     """Bow of I_ramp about its best-fit line over CURVE, as temperature, at mid code and at the worst code."""
     table = corner.ramp_current.table
@@ -416,6 +479,9 @@ def main():
         one_point = tester.trim_one_point(model.SimulatedPart(tester_part, seed, reading_jitter))
         values, curves = figures(corner, tester_part, two_point, one_point, jitter)
         values["poly_noise_share"] = share
+        exact = trimmed_error(corner_runs, trim_runs, ratios, CURVE)
+        values["term_temperature_c"] = float(CURVE[np.argmax(np.abs(exact))])
+        values.update(error_terms(corner_runs, trim_runs, ratios, values["term_temperature_c"]))
         values["frequency_27c_mhz"] = mid_code_frequency(corner_runs, 27.0) / 1e6
         write_curves(folder / "model_curves.csv", curves)
     except tester.Rejected as error:

@@ -103,6 +103,33 @@ def test_supply_shift_is_the_reading_change_at_125_c():
     assert slower["supply_shift_c"] == pytest.approx(-values["supply_shift_c"], rel=0.01)
 
 
+def test_error_terms_add_up_and_name_their_cause():
+    ratios = tester.nominal_gain_ratios()
+    # a charge that grows with temperature, and nothing else
+    runs = blocks(offset=110.0, gain=float(ratios[1800]))
+    runs.charge = {temperature: CHARGE * (1 + 3e-7 * (temperature - 30.0) ** 2) for temperature in runs.charge}
+    terms = model_bench.error_terms(runs, runs, ratios, -40.0)
+    total = float(model_bench.trimmed_error(runs, runs, ratios, -40.0))
+    assert sum(terms.values()) == pytest.approx(total, abs=1e-9)
+    assert abs(terms["charge_term_c"]) > 0.1 and abs(terms["charge_term_c"]) > 20 * abs(terms["mirror_term_c"])
+    assert terms["supply_term_c"] == 0 and abs(terms["core_term_c"]) < 0.05
+
+    # a mirror whose ratio to the core current rises by 1 % from 30 to 125 C, and nothing else
+    runs = blocks(offset=110.0, gain=float(ratios[1800]))
+    runs.core = {temperature: current / (1 + 1e-4 * max(temperature - 30.0, 0.0) ** 2 / 95)
+                 for temperature, current in runs.core.items()}
+    terms = model_bench.error_terms(runs, runs, ratios, -40.0)
+    assert abs(terms["mirror_term_c"]) > 0.1 and abs(terms["charge_term_c"]) < 1e-9
+    assert terms["core_term_c"] == pytest.approx(-terms["mirror_term_c"], abs=0.05)
+
+    # the tester's supply reads 0.1 % faster at 110 C than at 30 C
+    trim_runs = blocks(offset=110.0, gain=float(ratios[1800]), temperatures=model_bench.TESTER_TEMPERATURES,
+                       oscillators=model_bench.TESTER_TEMPERATURES)
+    trim_runs.ramp = {temperature: values * (1 + 1e-3 * (temperature - 30.0) / 80) for temperature, values in trim_runs.ramp.items()}
+    terms = model_bench.error_terms(blocks(offset=110.0, gain=float(ratios[1800])), trim_runs, ratios, -40.0)
+    assert abs(terms["supply_term_c"]) > 0.1
+
+
 def test_nonlinearity_picks_the_worst_code_at_either_end():
     for bent in (3, 250):
         runs = blocks(offset=OFFSET_MID, gain=1.0)
@@ -328,7 +355,7 @@ def test_main_shares_the_runs_at_1v8_and_prints_every_figure(monkeypatch, tmp_pa
     assert [name for name, _, _ in made] == ["corner"]
     for name in ("trim2_error_c", "trim1_error_c", "offset_code", "gain_code", "readings", "nonlinearity_mid_c",
                  "nonlinearity_worst_c", "supply_shift_c", "quantisation_c", "jitter_ns", "reading_noise_c",
-                 "error_m40_c", "error_125_c"):
+                 "error_m40_c", "error_125_c", "supply_term_c", "charge_term_c", "mirror_term_c", "core_term_c"):
         assert name in values
     assert abs(values["offset_code"] - 110.3) <= 1 and values["trim2_error_c"] < 0.3 and values["readings"] <= 30
     assert values["supply_shift_c"] == 0
