@@ -4,8 +4,8 @@ The model's side is the model bench's own: its runs at the corner's supply (offs
 mirror over GRID, the oscillator alone at its four temperatures) and the same interpolation. The
 whole circuit is the top level of hadtsense as the oscillation bench places it (benches/macro.sp:
 VREF through 1 kohm, the codes through inverters, FOUT into 50 fF and the estimated wire loads),
-started with the ramp held at RAMP_HOLD and run for the first edge and PERIODS whole periods by the
-model's own period.
+started with the ramp held at RAMP_HOLD, run for the first edge, PERIODS whole periods and a spare
+one by the model's own period, and measured over its last PERIODS periods.
 """
 
 import os
@@ -19,11 +19,13 @@ from .trim_bench import PERIODS, RAMP_HOLD, REFERENCE, BenchError, run
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def circuit_deck(header, netlist, temperature, stop, step=trim_bench.STEP):
-    """The whole circuit at mid codes, from the macro deck of the benches, writing FOUT to circuit.txt."""
+def circuit_deck(header, netlist, supply, temperature, stop, step=trim_bench.STEP):
+    """The whole circuit at mid codes, from the macro deck of the benches, writing FOUT to circuit.txt.
+
+    It starts as the oscillator alone does, with the ramp held and the pulse latch idle."""
     lines = ["whole circuit at mid codes", f".include {header}", f".include {netlist}", ".include benches/macro.sp",
              ".options klu", f".param ofs={OFFSET_MID} gain={GAIN_MID}", "vsupply vdd 0 {vdd}",
-             f".ic v(xdut.iosc)={RAMP_HOLD}"]
+             f".ic v(xdut.iosc)={RAMP_HOLD} v(xdut.xosc.done_n)={supply:g}"]
     control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"option temp={temperature:g}",
                f"tran {step:g} {stop:.4g}",
                "wrdata circuit.txt v(fout)"]
@@ -47,10 +49,9 @@ def main():
         # the macro deck includes the cells by their paths in the project
         init = trim_bench.SPICE_INIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
         stop = (1 - RAMP_HOLD / REFERENCE + PERIODS + 1) / model
-        run(folder, "circuit", circuit_deck(header, netlist, temperature, stop, step), init)
+        run(folder, "circuit", circuit_deck(header, netlist, supply, temperature, stop, step), init)
         table = measure.read_table(folder / "circuit.txt")
-        circuit = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), skip=0,
-                                    count=PERIODS)
+        circuit = measure.settled_frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), PERIODS)
         values = {"error_pct": error_pct(model, circuit), "model_mhz": model / 1e6, "circuit_mhz": circuit / 1e6}
     except (BenchError, measure.MeasureError, ValueError) as error:
         print(f"error: agreement: {error}")

@@ -86,6 +86,20 @@ def frequency(time, values, skip=2, edge="rise", least=3, count=None):
     return (len(used) - 1) / (used[-1] - used[0])
 
 
+def settled_frequency(time, values, count, spread=0.01, edge="rise"):
+    """Mean frequency over the last count whole periods of a run, which must agree within spread.
+
+    Edges near the start of a run, before the oscillation has settled, are left out."""
+    found = edges(time, values, edge)
+    if len(found) < count + 1:
+        raise MeasureError(f"{len(found)} {edge} edges, too few for {count} periods")
+    periods = np.diff(found[-count - 1:])
+    if np.max(periods) > (1 + spread) * np.min(periods):
+        raise MeasureError(f"the last {count} periods run from {np.min(periods) * 1e9:.4g} to "
+                           f"{np.max(periods) * 1e9:.4g} ns, so the oscillation had not settled")
+    return count / float(np.sum(periods))
+
+
 def mean_over_periods(time, values, marks):
     """Mean of a waveform from the first to the last mark, by trapezoids."""
     if len(marks) < 2:

@@ -254,7 +254,8 @@ def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, 
     feeds maps each temperature to the core current fed in, VREF as the DAC leaves it, and the run's
     length. The DAC's string is stood in for by its current drawn from VREF, since it lowers the
     comparator's threshold by about 2 mV, which is 0.33 % of f. Each run starts from an operating
-    point with the ramp held at RAMP_HOLD and writes FOUT to NAME_TEMPERATURE.txt. core_ahead places
+    point with the ramp held at RAMP_HOLD and the pulse latch idle, and writes FOUT to
+    NAME_TEMPERATURE.txt. core_ahead places
     an unpowered core ahead of the mirror, for the mismatch of decks that hold the core before the
     mirror; it doubles the run's time."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
@@ -267,8 +268,10 @@ def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, 
              "cload fout 0 50f",
              # estimated wire loads, as the benches of the whole circuit place them
              "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
-             # an operating point poised at the comparator's threshold delayed the first edge by two periods
-             f".ic v(iosc)={RAMP_HOLD}"]
+             # an operating point poised at the comparator's threshold delayed the first edge by two periods,
+             # and one with the pulse latch at its balance point fired a discharge at once (slow, -40 C),
+             # so the latch starts idle
+             f".ic v(iosc)={RAMP_HOLD} v(xosc.done_n)={supply:g}"]
     control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)"]
     for temperature, (current, reference, stop) in feeds.items():
         control += [f"option temp={temperature:g}", f"alter isource dc={current:.10e}",
@@ -278,9 +281,9 @@ def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, 
 
 
 def oscillator_frequency(folder, name, temperature, periods=PERIODS):
-    """Frequency over the whole periods after the first edge of one run of the oscillator deck."""
+    """Frequency over the last whole periods of one run of the oscillator deck."""
     table = measure.read_table(Path(folder) / f"{name}_{temperature:g}.txt")
-    return measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), skip=0, count=periods)
+    return measure.settled_frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), periods)
 
 
 def gain_probes():

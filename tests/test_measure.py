@@ -38,6 +38,26 @@ def test_frequency_over_a_count_of_periods_ignores_the_rest():
         measure.frequency(time, values, skip=0, count=6)
 
 
+def test_settled_frequency_leaves_out_a_start_glitch():
+    # three pulses within 25 ns of the start, as a latch released from its balance point gave, then 1.94 us periods
+    edges = [16e-9, 21e-9, 25e-9] + [1.96e-6 + 1.94e-6 * index for index in range(4)]
+    time, values = pulse_train(edges, 2e-9, 8e-6, step=0.5e-9)
+    assert measure.settled_frequency(time, values, 3) == pytest.approx(1 / 1.94e-6, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, values, 5)
+    with pytest.raises(MeasureError):
+        measure.settled_frequency(time, values, 7)
+
+
+def test_settled_frequency_refuses_periods_that_still_change():
+    for edges in ([0.5e-6, 1.5e-6, 2.5e-6, 3.52e-6], [0.5e-6, 1.52e-6, 2.52e-6, 3.52e-6]):
+        time, values = pulse_train(edges, 20e-9, 4e-6)
+        with pytest.raises(MeasureError):
+            measure.settled_frequency(time, values, 3)
+    time, values = pulse_train([0.5e-6, 1.5e-6, 2.5e-6, 3.505e-6], 20e-9, 4e-6)
+    assert measure.settled_frequency(time, values, 3) == pytest.approx(3 / 3.005e-6, rel=1e-3)
+
+
 def test_a_runt_pulse_between_periods_fails():
     starts = list(np.arange(0.5e-6, 14e-6, 1.25e-6))
     time, values = pulse_train(starts, 50e-9, 15e-6)

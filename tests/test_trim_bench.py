@@ -463,7 +463,7 @@ def test_oscillator_deck_runs_each_temperature_with_its_own_feed():
     text = trim_bench.oscillator_deck("/run/header.spice", "/run/cells.spice", trim_bench.mid_code_mirror(MIRROR), feeds,
                                       supply=1.62, name="corner_oscillator")
     assert ".include /run/header.spice" in text and "vsupply vdd 0 1.62" in text
-    assert ".ic v(iosc)=0.3" in text and "klu" not in text and "xcore" not in text
+    assert ".ic v(iosc)=0.3 v(xosc.done_n)=1.62" in text and "klu" not in text and "xcore" not in text
     assert "option temp=-40\nalter isource dc=2.6000000000e-06\nalter iload dc=2.1000000000e-06\ntran 2.5e-09 6e-06" in text
     assert "alter iload dc=1.9000000000e-06\ntran 2.5e-09 3e-06" in text
     assert "wrdata corner_oscillator_-40.txt v(fout)" in text and "wrdata corner_oscillator_125.txt v(fout)" in text
@@ -479,7 +479,7 @@ def pulses(path, period, count, first=0.4e-6, step=1e-9):
     path.write_text("time v(fout)\n" + "\n".join(f"{t:.9e} {v:.3f}" for t, v in zip(time, values)) + "\n")
 
 
-def test_oscillator_frequency_over_three_periods_after_the_first_edge(tmp_path):
+def test_oscillator_frequency_over_the_last_three_periods(tmp_path):
     pulses(tmp_path / "oscillator_30.txt", 0.98e-6, 4.5)
     assert trim_bench.oscillator_frequency(tmp_path, "oscillator", 30.0) == pytest.approx(1 / 0.98e-6, rel=1e-3)
     pulses(tmp_path / "oscillator_110.txt", 0.98e-6, 2.5)
