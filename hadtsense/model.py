@@ -80,10 +80,13 @@ class TemperatureTable:
 class RampTable:
     """I_ramp over temperature and every offset code, from a TemperatureTable of rows of codes.
 
-    A fractional offset code lies on the straight line between its two neighbours."""
+    A fractional offset code lies on the straight line between its two neighbours. With extrapolate,
+    a code beyond the range continues the line through the two codes at that end, for parts that
+    are only analysed and never trimmed."""
 
-    def __init__(self, temperatures, currents, nodes_only=False):
+    def __init__(self, temperatures, currents, nodes_only=False, extrapolate=False):
         self.table = TemperatureTable(temperatures, currents, nodes_only)
+        self.extrapolate = extrapolate
         if self.table.values.shape[1:] != (OFFSET_CODES,):
             raise ValueError(f"rows of {self.table.values.shape[1:]} currents against {OFFSET_CODES} offset codes")
         if not np.all(self.table.values > 0):
@@ -91,10 +94,10 @@ class RampTable:
 
     def __call__(self, temperature, offset):
         offset = float(offset)
-        if not 0 <= offset <= OFFSET_CODES - 1:
+        if not (0 <= offset <= OFFSET_CODES - 1 or self.extrapolate):
             raise ValueError(f"offset code {offset:g} outside 0 to {OFFSET_CODES - 1}")
         rows = self.table(temperature)
-        low = min(int(np.floor(offset)), OFFSET_CODES - 2)
+        low = min(max(int(np.floor(offset)), 0), OFFSET_CODES - 2)
         share = offset - low
         return (1 - share) * rows[..., low] + share * rows[..., low + 1]
 

@@ -46,10 +46,11 @@ TESTER_TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, HOT_C)
 CURVE = np.arange(COLD_C, HOT_C + 1)
 CURVE_HEADER = "temperature_c,frequency_mid_hz,frequency_trim2_hz,error_trim2_c,error_trim1_c"
 
-# the comparator's threshold is searched this far about VREF, and the crossing interpolated between
-# steps well inside the OTA's linear range of about 10 mV
-TRIP_SPAN = 0.02
-TRIP_STEP = 2e-3
+# the comparator's threshold is searched this far below and above VREF, and the crossing
+# interpolated between steps well inside the OTA's linear range of about 10 mV. At fast and 125 C
+# it lies about 20 mV below VREF
+TRIP_SPAN = (0.06, 0.02)
+TRIP_STEP = 2.5e-3
 NOISE_SWEEP = "dec 10 1 10g"
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -193,8 +194,8 @@ def comparator_noise_deck(header, netlist, mirror, blocks):
     for temperature in temperatures:
         control += [f"option temp={temperature:g}", f"alter isource dc={blocks.core[temperature]:.10e}",
                     f"alter iload dc={trim_bench.reference_load(blocks.references[temperature]):.10e}",
-                    f"dc vcompin {blocks.references[temperature] - TRIP_SPAN:.6f} "
-                    f"{blocks.references[temperature] + TRIP_SPAN:.6f} {TRIP_STEP:g}",
+                    f"dc vcompin {blocks.references[temperature] - TRIP_SPAN[0]:.6f} "
+                    f"{blocks.references[temperature] + TRIP_SPAN[1]:.6f} {TRIP_STEP:g}",
                     f"meas dc trip when v(fire_n)={blocks.supply / 2:g} fall=1", "alter vcompin dc=$&trip",
                     "destroy all", f"noise v(xcomp.ota) vcompin {NOISE_SWEEP}", "setplot noise1",
                     f"wrdata comparator_noise_{temperature:g}.txt onoise_spectrum inoise_spectrum", "destroy all",
@@ -328,9 +329,9 @@ def reading_noise(frequency, jitter, sigmas=SIGMAS):
     return sigmas * (27.0 - T_0N) / F_27 * frequency * relative
 
 
-def part(blocks, ratios=None, nodes_only=False):
+def part(blocks, ratios=None, nodes_only=False, extrapolate=False):
     """The model part of these runs. Without gain ratios it holds only the mid gain code."""
-    ramp = model.RampTable(list(blocks.ramp), list(blocks.ramp.values()), nodes_only)
+    ramp = model.RampTable(list(blocks.ramp), list(blocks.ramp.values()), nodes_only, extrapolate)
     charge = model.TemperatureTable(list(blocks.charge), list(blocks.charge.values()), nodes_only)
     return model.Part(ramp, np.ones(GAIN_CODES) if ratios is None else ratios, charge)
 
@@ -348,13 +349,15 @@ def worst(errors):
     return float(errors.flat[np.argmax(np.abs(errors))])
 
 
-def continuous_codes(tester_part):
-    """Fractional offset code and gain ratio of the trim, by the tester's arithmetic on exact frequencies at 1.8 V."""
+def continuous_codes(tester_part, within=True):
+    """Fractional offset code and gain ratio of the trim, by the tester's arithmetic on exact frequencies at 1.8 V.
+
+    Without within, a code beyond the range is kept, for a part that is only analysed."""
     codes = range(OFFSET_CODES)
     low, high = (np.array([tester_part.frequency(temperature, code, GAIN_MID) for code in codes])
                  for temperature in (TRIM_LOW_C, TRIM_HIGH_C))
     offset = trim.offset_code(trim.ratio(low, high))
-    if not 0 <= offset <= len(low) - 1:
+    if within and not -0.5 <= offset < len(low) - 0.5:
         raise BenchError(f"the part needs offset code {offset:.1f}, outside the range")
     return offset, trim.needed_gain(1.0, tester_part.continuous_frequency(TRIM_HIGH_C, offset, 1.0))
 
@@ -363,7 +366,8 @@ def quantisation(corner, tester_part):
     """Largest change of the error from rounding both codes, against the continuous codes."""
     offset, ratio = continuous_codes(tester_part)
     exact = trim.reading(corner.continuous_frequency(CURVE, offset, ratio)) - CURVE
-    whole = int(round(offset))
+    # the tester's own rounding
+    whole = int(np.floor(offset + 0.5))
     wanted = trim.needed_gain(1.0, tester_part.frequency(TRIM_HIGH_C, whole, GAIN_MID))
     gain, _ = trim.gain_code(tester_part.gain_ratios / tester_part.gain_ratios[GAIN_MID], wanted)
     rounded = model.error(corner, CURVE, whole, gain)
@@ -383,10 +387,12 @@ def held(blocks, charge=False, mirror=False):
 
 
 def trimmed_error(corner_runs, trim_runs, ratios, temperatures):
-    """Error at the corner's supply after the tester's arithmetic on exact frequencies, with continuous codes."""
-    corner = part(corner_runs, ratios)
-    tester_part = corner if trim_runs is corner_runs else part(trim_runs, ratios, nodes_only=True)
-    offset, ratio = continuous_codes(tester_part)
+    """Error at the corner's supply after the tester's arithmetic on exact frequencies, with continuous codes.
+
+    The parts are only analysed, so their offset code may lie beyond the range."""
+    corner = part(corner_runs, ratios, extrapolate=True)
+    tester_part = corner if trim_runs is corner_runs else part(trim_runs, ratios, nodes_only=True, extrapolate=True)
+    offset, ratio = continuous_codes(tester_part, within=False)
     return trim.reading(corner.continuous_frequency(temperatures, offset, ratio)) - np.asarray(temperatures, float)
 
 
@@ -471,8 +477,10 @@ def main():
         ratios = gain_ratios(trim_bench.read_points(run(folder, "legs", deck)))
         jitter, share = noise_runs(folder, header, netlist, cells, corner_runs)
 
-        corner = part(corner_runs, ratios)
-        tester_part = corner if trim_runs is corner_runs else part(trim_runs, ratios, nodes_only=True)
+        # the tester reads whole codes only, and the rounding figure may take a fractional code half a
+        # code beyond either end
+        corner = part(corner_runs, ratios, extrapolate=True)
+        tester_part = corner if trim_runs is corner_runs else part(trim_runs, ratios, nodes_only=True, extrapolate=True)
         # the noise runs are at the corner's supply, and the larger jitter of the two trim points is taken
         reading_jitter = max(jitter[TRIM_LOW_C], jitter[TRIM_HIGH_C])
         two_point = tester.trim(model.SimulatedPart(tester_part, seed, reading_jitter))

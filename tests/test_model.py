@@ -77,6 +77,14 @@ def test_ramp_table_refuses_codes_outside_the_range_and_dead_currents():
         model.RampTable(GRID, [row[:200] for row in ramp_rows(GRID)])
 
 
+def test_ramp_table_extrapolates_only_when_asked():
+    table = model.RampTable(GRID, ramp_rows(GRID), extrapolate=True)
+    expected = float(cubic(27.0)) / 1e-6
+    assert table(27.0, -10.0) == pytest.approx(expected * 0.99, rel=1e-12)
+    assert table(27.0, 265.0) == pytest.approx(expected * 1.265, rel=1e-12)
+    assert table(27.0, 100) == pytest.approx(expected * 1.1, rel=1e-12)
+
+
 def test_continuous_frequency_meets_the_part_at_whole_codes():
     ratios = np.linspace(0.6, 1.5, GAIN_CODES)
     ratios = ratios / ratios[GAIN_MID]

@@ -57,6 +57,9 @@ def test_continuous_codes_are_those_of_the_part():
     beyond = model_bench.part(blocks(offset=270.0), tester.nominal_gain_ratios())
     with pytest.raises(BenchError):
         model_bench.continuous_codes(beyond)
+    # an analysed part keeps its code beyond the range
+    wide = model_bench.part(blocks(offset=270.0), tester.nominal_gain_ratios(), extrapolate=True)
+    assert model_bench.continuous_codes(wide, within=False)[0] == pytest.approx(270.0, abs=0.5)
 
 
 def test_quantisation_is_small_on_whole_codes_and_grows_off_them():
@@ -311,7 +314,7 @@ def test_noise_decks_hold_every_oscillator_temperature_at_the_corner_supply():
     assert comparator.count("noise v(xcomp.ota) vcompin") == 4 and "noise v(rtest) itest" in comparator
     assert "fall=1" in comparator and "v(fire_n)=0.81" in comparator
     # the threshold search is centred on VREF as the DAC leaves it
-    assert "dc vcompin 0.578000 0.618000" in comparator
+    assert "dc vcompin 0.538000 0.618000 0.0025" in comparator
     assert comparator.index("xmirror") < comparator.index("xcomp")
     assert ramp.index("xmirror") < ramp.index("xcore")
 
