@@ -105,15 +105,19 @@ built yet, and the row then also stands in signoff/pending.
      - The model bench simulates the oscillator alone at -40, 30, 110 and 125 C at each corner,
        fed with the core current of that temperature, and the model takes the period from those
        runs (rule in the model note).
-     - trim_error: not yet run (model bench not built, on the pending list)
+     - Model bench (16 samples at tt, slow and fast, extracted core): its charge term of the
+       two-point error at the worst temperature is -0.06 to 0.19 C at tt, up to -1.05 C at slow
+       and 2.0 to 2.9 C at fast. trim_error is missed at tt and fast (model note, on the pending
+       list).
    * - C2
      - A model bench that trims and reads at the corner's own supply cancels the supply term.
        A 0.6 % change between 1.8 and 1.98 V reads 1.4 C at 125 C and would not be seen.
      - Misses trim_error
      - The bench simulates the blocks at 1.8 V for the tester's readings and again at the
        corner's supply for the error, with the codes kept (rule in the model note).
-     - trim_error at the fast and slow corners: not yet run (model bench not built, on the
-       pending list)
+     - Model bench: supply_shift_c at 125 C of -0.60 to -0.44 C at slow and -0.40 to 0.87 C at
+       fast, and a supply term of -0.71 to -0.38 C in the slow error, which sets the worst
+       temperature of most slow samples (model note)
    * - C3
      - A 20 nA minimum on every gain leg at -40 C makes the smallest fine step about 1.5 % of f,
        3.4 C at 125 C against the 0.3 C step limit.
@@ -171,8 +175,10 @@ built yet, and the row then also stands in signoff/pending.
      - The DAC leakage residue fell to 0.06 to 0.10 mV at 125 C (K5), the supply term of I_core at
        125 C to 0.135 % at tt (K2), and T_0n and t_fn were frozen again from the new core at tt
        (-205.66 C, 1.66 ns). The slope was not raised toward the plan's T_0.
-     - trim_error at every corner and the budget table recomputed from the runs: not yet run
-       (model bench not built, on the pending list)
+     - Model bench at every corner with the error split into supply, charge, mirror and core
+       terms (model note). trim_error is met at slow (0.92 C) and missed at tt (2.62 C) and fast
+       (6.62 C, and one sample needs offset code 282.8), mostly from the mirror's ratio over
+       temperature (on the pending list).
    * - D6
      - A whole CI run took 279 CPU minutes, over 140 minutes on 2 cores.
      - Blocks landing

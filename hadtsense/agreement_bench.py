@@ -19,7 +19,7 @@ from .trim_bench import PERIODS, RAMP_HOLD, REFERENCE, BenchError, run
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def circuit_deck(header, netlist, supply, temperature, stop, step=trim_bench.STEP):
+def circuit_deck(header, netlist, supply, temperature, stop, step=model_bench.STEP):
     """The whole circuit at mid codes, from the macro deck of the benches, writing FOUT to circuit.txt.
 
     It starts as the oscillator alone does, with the ramp held and the pulse latch idle."""

@@ -38,6 +38,9 @@ from .constants import (COUNTER_GATE, F_27, GAIN_CODES, GAIN_MID, OFFSET_CODES, 
                         TRIM_LOW_C, TRIM_VDD)
 from .trim_bench import GAIN_BITS, HOT_C, RAMP_HOLD, REFERENCE, BenchError, run
 
+# step limit of the oscillator runs: Q moved by up to 5e-4 from 2.5 to 0.3125 ns and by under 1e-4
+# from 0.625 ns, and 5e-4 of Q reads 0.17 C at 125 C
+STEP = 0.625e-9
 COLD_C = -40.0
 GRID = (COLD_C, -5.0, TRIM_LOW_C, 70.0, TRIM_HIGH_C, HOT_C)
 OSCILLATOR_TEMPERATURES = (COLD_C, TRIM_LOW_C, TRIM_HIGH_C, HOT_C)
@@ -450,8 +453,7 @@ def write_curves(path, curves):
 
 def environment():
     """The run's folder, decks, supply, seed and step from the sign-off's variables."""
-    step = trim_bench.time_step(os.environ["SIGNOFF_TSTEP"], trim_bench.STEP) if "SIGNOFF_TSTEP" in os.environ \
-        else trim_bench.STEP
+    step = trim_bench.time_step(os.environ["SIGNOFF_TSTEP"], STEP) if "SIGNOFF_TSTEP" in os.environ else STEP
     # a run without mismatch has no seed, and its counts take the first
     seed = int(os.environ["SIGNOFF_SEED"] or 1)
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],

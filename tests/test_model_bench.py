@@ -383,8 +383,9 @@ def test_main_fails_a_part_that_the_tester_rejects(monkeypatch, tmp_path, capsys
 def test_environment_without_a_seed_takes_the_first(monkeypatch, tmp_path):
     fake_environment(monkeypatch, tmp_path, seed="")
     assert model_bench.environment()[4] == 1
-    monkeypatch.setenv("SIGNOFF_TSTEP", "0.625n")
     assert model_bench.environment()[5] == pytest.approx(0.625e-9)
-    monkeypatch.setenv("SIGNOFF_TSTEP", "10n")
+    monkeypatch.setenv("SIGNOFF_TSTEP", "0.15625n")
+    assert model_bench.environment()[5] == pytest.approx(0.15625e-9)
+    monkeypatch.setenv("SIGNOFF_TSTEP", "2.5n")
     with pytest.raises(BenchError):
         model_bench.environment()

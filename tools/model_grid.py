@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from hadtsense import model, model_bench, trim_bench  # noqa: E402
+from hadtsense import model, model_bench  # noqa: E402
 from hadtsense.constants import OFFSET_MID, T_0N  # noqa: E402
 
 DENSE = tuple(float(value) for value in np.arange(-40, 126, 5))
@@ -30,7 +30,7 @@ def main(arguments):
         print(__doc__.strip().splitlines()[-1])
         return 2
     source = Path(arguments[0])
-    folder = Path(arguments[1]) if len(arguments) == 2 else ROOT / "build" / "model_grid"
+    folder = (Path(arguments[1]) if len(arguments) == 2 else ROOT / "build" / "model_grid").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("header.spice", "cells.spice"):
         shutil.copy(source / name, folder / name)
@@ -38,7 +38,7 @@ def main(arguments):
                         if line.startswith(".param vdd=")))
     cells = (folder / "cells.spice").read_text()
     dense = model_bench.block_runs(folder, str(folder / "header.spice"), str(folder / "cells.spice"), cells, supply,
-                                   DENSE, OSCILLATORS, trim_bench.STEP, "dense")
+                                   DENSE, OSCILLATORS, model_bench.STEP, "dense")
 
     temperatures = np.array(DENSE)
     rows = np.array([dense.ramp[temperature] for temperature in DENSE])

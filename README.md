@@ -40,7 +40,7 @@ not signed off, and every row that is not met stands on the pending list.
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | nonlinearity | at most 0.5 C | 0.293 C | fast (tt 0.266, slow 0.254) | extracted core, DAC schematic | met, not met at the crossing corners |
-| trim_error | at most 2.0 C | | | | not measured, model not built |
+| trim_error | at most 2.0 C | 6.62 C | fast, sample 2 (tt 2.62, slow 0.92); fast sample 8 rejected by the tester | model of extracted core, other blocks schematic | not met, from `signoff sim` runs of the model bench, not yet in a CI run |
 | offset_range | at least 0 LSB | 11.5 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
 | gain_range | at least 0 LSB | 93.0 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
 | offset_step | at most 0.3 C | 0.241 C | slow, sample 3 | extracted core, other blocks schematic | met |
@@ -48,8 +48,8 @@ not signed off, and every row that is not met stands on the pending list.
 | supply_error | at most 1.0 C | 0.377 C | slow, 27 C | extracted core, other blocks schematic | met |
 | startup | at most 50 us | 0.94 us | slow, -40 C | extracted core, other blocks schematic | met |
 | supply_current | at most 60 uA | 39.6 uA | tt | extracted core, other blocks schematic | met |
-| model_agreement | at most 2 % | | | | not measured, model not built |
-| one_point_error (stretch) | at most 3.0 C | | | | not measured, model not built |
+| model_agreement | at most 2 % | 0.012 % | slow, 27 C (tt 0.0071, fast 0.0043) | extracted core, other blocks schematic | met, from a `signoff sim` run, not yet in a CI run |
+| one_point_error (stretch) | at most 3.0 C | 10.05 C | fast, sample 14 (tt 6.67, slow 6.69) | model of extracted core, other blocks schematic | not met, from `signoff sim` runs of the model bench |
 | frequency_typical | 0.95 to 1.05 MHz | 1.013 MHz | tt | extracted core, other blocks schematic | met |
 | frequency_corners | 0.65 to 1.5 MHz | 1.452 MHz | fast, 27 C (slow 0.737) | extracted core, other blocks schematic | met |
 | loop_stability | at most 10 % | 3.5e-6 % | slow | extracted core | met |
@@ -109,8 +109,8 @@ CI prints, and that the macro is not signed off.
 |---|---|
 | spice/ | one subcircuit a block, hand-written or typed out by a script in tools/ |
 | benches/ | ngspice decks of the benches |
-| hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the tester's trim procedure, the curvature model |
+| hadtsense/ | Python package: measurements, trim arithmetic, the trim bench, the tester's trim procedure, the behavioural model with its model and agreement benches, the curvature model |
 | signoff/ | sign-off configuration, the specification's limits and the pending list |
 | layout/ | Magic script of the core layout |
-| doc/ | core, gain mirror and layout notes, production trim, design failures, design review table, model rules, bench times |
+| doc/ | core, gain mirror and layout notes, production trim, behavioural model, design failures, design review table, bench times |
 | tests/ | tests of the Python package, and in tests/cases/faults the planted faults that the sign-off applies to a copy |
