@@ -68,12 +68,15 @@ def edges(time, values, edge="rise", level=None):
 RUNT_SHARE = 0.5
 
 
-def frequency(time, values, skip=2, edge="rise", least=3):
-    """Mean frequency over whole periods, after the first skip periods."""
+def frequency(time, values, skip=2, edge="rise", least=3, count=None):
+    """Mean frequency over whole periods, after the first skip periods.
+
+    With count, exactly that many periods are used and the rest of the run is ignored."""
     found = edges(time, values, edge)
+    least = least if count is None else count
     if len(found) < skip + least + 1:
         raise MeasureError(f"{len(found)} {edge} edges, too few for {least} periods after {skip} skipped")
-    used = found[skip:]
+    used = found[skip:] if count is None else found[skip:skip + count + 1]
 
     # a runt output pulse adds an edge that a counter may also see, so it voids the reading
     periods = np.diff(used)
@@ -81,6 +84,20 @@ def frequency(time, values, skip=2, edge="rise", least=3):
         raise MeasureError(f"a period of {np.min(periods) * 1e9:.3g} ns against a median of "
                            f"{np.median(periods) * 1e9:.3g} ns, so the output gave a spurious edge")
     return (len(used) - 1) / (used[-1] - used[0])
+
+
+def settled_frequency(time, values, count, spread=0.01, edge="rise"):
+    """Mean frequency over the last count whole periods of a run, which must agree within spread.
+
+    Edges near the start of a run, before the oscillation has settled, are left out."""
+    found = edges(time, values, edge)
+    if len(found) < count + 1:
+        raise MeasureError(f"{len(found)} {edge} edges, too few for {count} periods")
+    periods = np.diff(found[-count - 1:])
+    if np.max(periods) > (1 + spread) * np.min(periods):
+        raise MeasureError(f"the last {count} periods run from {np.min(periods) * 1e9:.4g} to "
+                           f"{np.max(periods) * 1e9:.4g} ns, so the oscillation had not settled")
+    return count / float(np.sum(periods))
 
 
 def mean_over_periods(time, values, marks):

@@ -8,9 +8,10 @@ VTB from a source and the ramp node held at mid-ramp so that the current into it
 swept in VTB over the span of those taps at each temperature, and the DAC's voltages are looked up
 on that sweep. VTB drives only a MOS gate, so the source stands in for the DAC without loading
 it. The mirror alone, fed with the core's current at the upper trim point, gives each gain leg as
-the current of its own switch in one run with every leg on. One transient of core, mirror and
-oscillator at mid codes and the lower trim point gives the charge per period
-Q = (1/f - t_fn) I_osc, which turns any current into a frequency as f = 1 / (Q / I_osc + t_fn).
+the current of its own switch in one run with every leg on. One transient of the mid-code mirror
+and the oscillator at the lower trim point, fed with the core's current there, gives the charge
+per period Q = (1/f - t_fn) I_osc, which turns any current into a frequency as
+f = 1 / (Q / I_osc + t_fn).
 The offset code follows from the ratio at the two trim temperatures and the gain code from the
 reading at the upper one, with the arithmetic of the tester.
 """
@@ -31,6 +32,8 @@ GAIN_BITS = 12
 HOT_C = 125.0
 TEMPERATURES = (TRIM_LOW_C, TRIM_HIGH_C, -40.0, HOT_C)
 RAMP_HOLD = 0.3
+REFERENCE = 0.6
+BANDGAP_SERIES = 1e3
 # VTB points a temperature, at the extrema of a Chebyshev polynomial over the taps' span and a
 # little beyond; seven points and a quintic missed by 2.7 and 6.9 ppm at ff with either passives
 SWEEP_POINTS = 9
@@ -40,10 +43,11 @@ FIT_DEGREE = 6
 FIT_TOLERANCE = 2e-6
 SWEEP_RELTOL = 1e-6
 MIRROR_ITERATIONS = 400
-# the charge per period only has to hold a gain code to a few codes, so five periods are enough;
-# the ramp starts empty from the operating point, and 8 us still gives five edges at 0.65 MHz
-TRAN = (10e-9, 8e-6)
-FREQUENCY_SKIP = 1
+# the oscillator alone: step limit and whole periods measured after the first edge. The charge per
+# period is about that at tt and mid codes, and only sizes each run, which fails if it falls short
+STEP = 2.5e-9
+PERIODS = 3
+EXPECTED_CHARGE = 2.8e-12
 SUPERPOSITION_TOLERANCE = 2e-4
 # the whole mirror's mid-code output against the core deck's, which has no fine cells
 DECK_TOLERANCE = 1e-5
@@ -96,24 +100,24 @@ def fine_nodes(fine_bits):
     return ["fbot"] + [f"f{tap}" for tap in range(1, 1 << fine_bits)]
 
 
-def offset_deck(header, netlist, bits, fine_bits):
+def offset_deck(header, netlist, bits, fine_bits, temperatures=TEMPERATURES, supply=TRIM_VDD):
     """The DAC alone, one operating point a coarse code and temperature, printing VTB and every fine tap.
 
     The fine code stays at mid code's, so the fine tree adds the same offset at every operating point."""
-    lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
+    lines = ["offset dac taps", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {supply:g}",
              "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k"]
     for bit in range(bits):
-        lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else TRIM_VDD)
+        lines += driver(f"ofs{bit}", 0 if OFFSET_MID >> bit & 1 else supply)
     ports = " ".join(f"ofs{bit}" for bit in range(bits))
     lines += [f"xdac vdd 0 vref {ports} vtb hadt_dac",
               "xgate 0 vtb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58", ".control"]
     taps = " ".join(f"v(xdac.{node})" for node in fine_nodes(fine_bits))
-    for temperature in TEMPERATURES:
+    for temperature in temperatures:
         lines.append(f"option temp={temperature:g}")
         for coarse in range(OFFSET_CODES >> fine_bits):
             code = coarse << fine_bits | OFFSET_MID & (1 << fine_bits) - 1
-            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else TRIM_VDD}" for bit in range(fine_bits, bits)]
-            lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) {taps}"]
+            lines += [f"alter vofs{bit} dc={0 if code >> bit & 1 else supply:g}" for bit in range(fine_bits, bits)]
+            lines += ["op", f"echo temperature {temperature:g} coarse {coarse}", f"print v(vtb) v(vref) {taps}"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -163,31 +167,33 @@ def sweep_voltages(voltages):
     return points
 
 
-def gain_drivers():
+def gain_drivers(supply=TRIM_VDD):
     # every deck starts with the same devices in the same order, because the kit draws mismatch
     # instance by instance: core and mirror then carry the same sample in each deck
     lines = []
     for bit in range(GAIN_BITS):
-        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else TRIM_VDD)
+        lines += driver(f"gain{bit}", 0 if GAIN_MID >> bit & 1 else supply)
     return lines
 
 
-def core_deck(header, netlist, mirror, sweeps):
+def core_deck(header, netlist, mirror, sweeps, supply=TRIM_VDD, mirror_first=False):
     """Core and mirror at mid codes with VTB from a source and the ramp node held, one operating point a voltage.
 
     The mirror is the mid-code one, and the oscillator is left out: it only loads the mirror's bias
-    gates, and its comparator, poised at its threshold, slows every operating point."""
+    gates, and its comparator, poised at its threshold, slows every operating point. sweeps holds
+    the VTB points of each temperature, in the order run. mirror_first places the mirror ahead of
+    the core, which draws the mirror's mismatch as a deck without the core does."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
+    blocks = ["xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
+              f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
     lines = ["core and mirror over vtb", f".include {header}", f".include {netlist}", mirror,
-             f"vsupply vdd 0 {TRIM_VDD}", f"vtbsource vtb 0 {np.median(sweeps[TEMPERATURES[0]]):.7f}",
-             f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(),
-             "xcore vdd 0 vtb iout hadt_core", "vsense iin iout 0",
-             f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid"]
+             f"vsupply vdd 0 {supply:g}", f"vtbsource vtb 0 {np.median(next(iter(sweeps.values()))):.7f}",
+             f"vhold iosc 0 {RAMP_HOLD}", *gain_drivers(supply), *(blocks[::-1] if mirror_first else blocks)]
     # a reltol of 1e-3, and later 1e-4, let one operating point in a sweep settle 5 to 37 ppm off
     # the others after gmin stepping, more than the fit allows
     control = [f"option reltol={SWEEP_RELTOL:g}"]
     # each operating point starts afresh: a dc sweep from the last solution took longer here
-    for temperature in TEMPERATURES:
+    for temperature in sweeps:
         control.append(f"option temp={temperature:g}")
         for vtb in sweeps[temperature]:
             control += [f"alter vtbsource dc={vtb:.7f}", "op", f"echo point vtb {temperature:g} {vtb:.7f}",
@@ -229,21 +235,55 @@ def mirror_deck(header, netlist, switches, cores):
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
 
 
-def oscillation_deck(header, netlist, vtb_low, step=TRAN[0]):
-    """Core, mirror and oscillator at mid gain and the lower trim point, VTB from a source at the DAC's
-    mid-code voltage: the one transient of the sample, which gives its charge per period."""
+def run_length(ramp_current, periods=PERIODS):
+    """Time from the held ramp to its first edge, then the whole periods to be measured and one spare."""
+    if not ramp_current > 0:
+        raise BenchError(f"no run length for a ramp current of {ramp_current:g} A")
+    period = EXPECTED_CHARGE / ramp_current + T_FN
+    return (1 - RAMP_HOLD / REFERENCE + periods + 1) * period
+
+
+def reference_load(reference):
+    """Current that the DAC's string draws through the bandgap's 1 kohm, from VREF as the offset deck reads it."""
+    return (REFERENCE - reference) / BANDGAP_SERIES
+
+
+def oscillator_deck(header, netlist, mirror, feeds, supply=TRIM_VDD, step=STEP, core_ahead=False, name="oscillator"):
+    """The mid-code mirror and the oscillator, the mirror fed at its input from a source, one transient a temperature.
+
+    feeds maps each temperature to the core current fed in, VREF as the DAC leaves it, and the run's
+    length. The DAC's string is stood in for by its current drawn from VREF, since it lowers the
+    comparator's threshold by about 2 mV, which is 0.33 % of f. Each run starts from an operating
+    point with the ramp held at RAMP_HOLD and the pulse latch idle, and writes FOUT to
+    NAME_TEMPERATURE.txt. core_ahead places
+    an unpowered core ahead of the mirror, for the mismatch of decks that hold the core before the
+    mirror; it doubles the run's time."""
     gains = " ".join(f"gain{bit}" for bit in range(GAIN_BITS))
-    lines = ["oscillator at mid codes", f".include {header}", f".include {netlist}", f"vsupply vdd 0 {TRIM_VDD}",
-             "vbandgap vbg 0 0.6", "rbandgap vbg vref 1k", f"vtbsource vtb 0 {vtb_low:.7f}", *gain_drivers()]
-    lines += ["xcore vdd 0 vtb iout hadt_core", f"xmirror vdd 0 iout {gains} iosc vpb vpc hadt_mirror",
-              "xosc vdd 0 vref iosc vpb vpc fout hadt_osc", "cload fout 0 50f",
-              # estimated wire loads, as the benches of the whole circuit place them
-              "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
-              # an operating point poised at the comparator's threshold delayed the first edge by two periods
-              ".ic v(iosc)=0", f".temp {TRIM_LOW_C:g}"]
-    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)", f"tran {step:g} {TRAN[1]:g}",
-               "wrdata trim_oscillation.txt v(fout)"]
+    current, reference, _ = next(iter(feeds.values()))
+    lines = ["oscillator alone", f".include {header}", f".include {netlist}", mirror, f"vsupply vdd 0 {supply:g}",
+             f"vbandgap vbg 0 {REFERENCE:g}", f"rbandgap vbg vref {BANDGAP_SERIES:g}",
+             f"iload vref 0 {reference_load(reference):.10e}", f"isource iin 0 {current:.10e}",
+             *gain_drivers(supply), *(["xcore 0 0 0 0 hadt_core"] if core_ahead else []),
+             f"xmirror vdd 0 iin {gains} iosc vpb vpc hadt_mirror_mid", "xosc vdd 0 vref iosc vpb vpc fout hadt_osc",
+             "cload fout 0 50f",
+             # estimated wire loads, as the benches of the whole circuit place them
+             "cwire_iosc iosc 0 15f", "cwire_vpb vpb 0 20f", "cwire_vpc vpc 0 20f",
+             # an operating point poised at the comparator's threshold delayed the first edge by two periods,
+             # and one with the pulse latch at its balance point fired a discharge at once (slow, -40 C),
+             # so the latch starts idle
+             f".ic v(iosc)={RAMP_HOLD} v(xosc.done_n)={supply:g}"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(fout)"]
+    for temperature, (current, reference, stop) in feeds.items():
+        control += [f"option temp={temperature:g}", f"alter isource dc={current:.10e}",
+                    f"alter iload dc={reference_load(reference):.10e}", f"tran {step:g} {stop:.4g}",
+                    f"wrdata {name}_{temperature:g}.txt v(fout)", "destroy all"]
     return "\n".join(lines + [".control", *control, ".endc", ".end", ""])
+
+
+def oscillator_frequency(folder, name, temperature, periods=PERIODS):
+    """Frequency over the last whole periods of one run of the oscillator deck."""
+    table = measure.read_table(Path(folder) / f"{name}_{temperature:g}.txt")
+    return measure.settled_frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), periods)
 
 
 def gain_probes():
@@ -251,12 +291,8 @@ def gain_probes():
     return GAIN_CODES - 1, [0, 0b101010101010, 0b010101010101]
 
 
-def offset_voltages(text, fine_bits):
-    """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
-
-    The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
-    tap it selects. That offset is read at mid code and applied to every tap."""
-    fine_codes, coarse_codes = 1 << fine_bits, OFFSET_CODES >> fine_bits
+def tap_blocks(text):
+    """Voltages printed by the offset deck, by temperature and coarse code."""
     blocks, key = {}, None
     for line in text.splitlines():
         found = re.match(r"^temperature (\S+) coarse (\d+)\s*$", line.strip())
@@ -267,10 +303,33 @@ def offset_voltages(text, fine_bits):
         found = re.match(r"^v\(([\w.]+)\)\s*=\s*(\S+)", line.strip(), re.I)
         if found and key is not None:
             blocks[key][found[1].lower()] = float(found[2])
+    return blocks
 
+
+def reference_voltages(text, fine_bits, temperatures=TEMPERATURES):
+    """VREF behind its 1 kohm with the DAC's string drawn from it, at the mid code of each temperature."""
+    blocks = tap_blocks(text)
+    references = {}
+    for temperature in temperatures:
+        value = blocks.get((temperature, OFFSET_MID >> fine_bits), {}).get("vref")
+        if value is None:
+            raise BenchError(f"no VREF read at mid code and {temperature:g} C")
+        if not REFERENCE - 0.05 < value <= REFERENCE:
+            raise BenchError(f"VREF of {value:g} V at {temperature:g} C, which the DAC cannot draw from {REFERENCE:g} V")
+        references[temperature] = value
+    return references
+
+
+def offset_voltages(text, fine_bits, temperatures=TEMPERATURES):
+    """VTB of every code and temperature: the fine taps of each coarse code, moved by the fine tree's offset.
+
+    The fine tree carries no current but leakage, so it adds the same small offset to whichever fine
+    tap it selects. That offset is read at mid code and applied to every tap."""
+    fine_codes, coarse_codes = 1 << fine_bits, OFFSET_CODES >> fine_bits
+    blocks = tap_blocks(text)
     voltages = {}
     names = ["vtb"] + [f"xdac.{node}" for node in fine_nodes(fine_bits)]
-    for temperature in TEMPERATURES:
+    for temperature in temperatures:
         values = np.zeros(OFFSET_CODES)
         for coarse in range(coarse_codes):
             block = blocks.get((temperature, coarse))
@@ -372,12 +431,12 @@ def gap_reading(gap_pct, frequency):
     return (27.0 - T_0N) / F_27 * frequency * gap_pct / 100 * (1 - T_FN * frequency)
 
 
-def gain_figures(points, mid_code=None):
-    """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
+def leg_sums(points, checks=()):
+    """Output of every gain code at the upper trim point, as the base and the legs that the code turns on.
 
-    mid_code is the core deck's output at mid codes and the upper trim point, which the mirror deck
-    must repeat."""
-    every, checks = gain_probes()
+    The base is the output with every leg on less the switch currents of the legs. Each code in
+    checks must agree with its own operating point."""
+    every = GAIN_CODES - 1
     legs = np.array([point_value(points, ("leg", TRIM_HIGH_C, every, bit)) for bit in range(GAIN_BITS)])
     base = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, every)) - legs.sum()
     if not base > 0:
@@ -385,10 +444,20 @@ def gain_figures(points, mid_code=None):
     codes = np.arange(GAIN_CODES)
     bits = (codes[:, None] >> np.arange(GAIN_BITS)) & 1
     added = base + bits @ legs
-    for code in [GAIN_MID, *checks]:
+    for code in checks:
         measured = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, code))
         if abs(added[code] / measured - 1) > SUPERPOSITION_TOLERANCE:
             raise BenchError(f"gain legs do not add at code {code}: {added[code]:.6g} against {measured:.6g}")
+    return added
+
+
+def gain_figures(points, mid_code=None):
+    """Relative ratio of every gain code at the upper trim point, from the legs, and what the legs alone show.
+
+    mid_code is the core deck's output at mid codes and the upper trim point, which the mirror deck
+    must repeat."""
+    every, checks = gain_probes()
+    added = leg_sums(points, [GAIN_MID, *checks])
     relative = added / added[GAIN_MID]
     if mid_code is not None:
         measured = point_value(points, ("gain", TRIM_HIGH_C, OFFSET_MID, GAIN_MID))
@@ -467,8 +536,8 @@ def figures(by_code, points, frequency):
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def run(folder, name, text):
-    (folder / ".spiceinit").write_text(SPICE_INIT)
+def run(folder, name, text, init=SPICE_INIT):
+    (folder / ".spiceinit").write_text(init)
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
@@ -478,14 +547,14 @@ def run(folder, name, text):
     return done.stdout
 
 
-def time_step(text):
+def time_step(text, limit=STEP):
     """The transient's step limit from a SPICE number such as 2.5n, for a convergence run."""
     found = re.fullmatch(r"\s*([0-9.]+(?:e-?\d+)?)\s*([munp]?)s?\s*", text, re.I)
     if not found:
         raise BenchError(f"unreadable time step {text!r}")
     value = float(found[1]) * {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}[found[2].lower()]
-    if not 0 < value <= TRAN[0]:
-        raise BenchError(f"a time step of {value:g} s is not finer than the bench's own {TRAN[0]:g} s")
+    if not 0 < value <= limit:
+        raise BenchError(f"a time step of {value:g} s is not finer than the bench's own {limit:g} s")
     return value
 
 
@@ -494,22 +563,24 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     early = {}
     try:
-        step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else TRAN[0]
+        step = time_step(os.environ["SIGNOFF_TSTEP"]) if "SIGNOFF_TSTEP" in os.environ else STEP
         cells = Path(netlist).read_text()
         bits, fine_bits = dac_taps(cells)
-        voltages = offset_voltages(run(folder, "offset", offset_deck(header, netlist, bits, fine_bits)), fine_bits)
+        text = run(folder, "offset", offset_deck(header, netlist, bits, fine_bits))
+        voltages = offset_voltages(text, fine_bits)
         points = read_points(run(folder, "core", core_deck(header, netlist, mid_code_mirror(cells), sweep_voltages(voltages))))
         by_code = {temperature: sweep_currents(sweep_table(points, temperature), voltages[temperature])
                    for temperature in TEMPERATURES}
         cores = {temperature: float(sweep_currents(sweep_table(points, temperature, "core"),
                                                    voltages[temperature][OFFSET_MID:OFFSET_MID + 1])[0])
-                 for temperature in (TRIM_HIGH_C, HOT_C)}
+                 for temperature in (TRIM_LOW_C, TRIM_HIGH_C, HOT_C)}
         points.update(read_points(run(folder, "mirror", mirror_deck(header, netlist, leg_switches(cells), cores))))
         early = gain_figures(points, by_code[TRIM_HIGH_C][OFFSET_MID])[1]
-        run(folder, "oscillation", oscillation_deck(header, netlist, voltages[TRIM_LOW_C][OFFSET_MID], step))
-        table = measure.read_table(folder / "trim_oscillation.txt")
-        frequency = measure.frequency(measure.column(table, "time"), measure.column(table, "v(fout)"),
-                                      skip=FREQUENCY_SKIP)
+        feeds = {TRIM_LOW_C: (cores[TRIM_LOW_C], reference_voltages(text, fine_bits)[TRIM_LOW_C],
+                              run_length(by_code[TRIM_LOW_C][OFFSET_MID]))}
+        run(folder, "oscillation", oscillator_deck(header, netlist, mid_code_mirror(cells), feeds, step=step,
+                                                   core_ahead=True))
+        frequency = oscillator_frequency(folder, "oscillator", TRIM_LOW_C)
         early["freq_30c_mhz"] = frequency / 1e6
         early["gain_needed_mid_code"] = mid_code_gain(by_code, frequency)
         values = figures(by_code, points, frequency)
