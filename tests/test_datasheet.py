@@ -6,6 +6,7 @@ import pytest
 
 from hadtsense import datasheet
 from hadtsense.datasheet import DatasheetError, Extra
+from waveforms import relaxation as oscillator
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 HEADER = "row,where,value,unit,netlist\n"
@@ -362,18 +363,11 @@ def test_a_run_with_a_missing_or_wrong_curve_file_fails(tmp_path):
         run.curves()
 
 
-def oscillator(frequency, stop=10e-6, step=2e-9, vdd=1.8, width=10e-9):
-    time = np.arange(0, stop, step)
-    period = 1 / frequency
-    phase = time % period
-    ramp = np.where(phase < period - width, 0.61 * phase / (period - width), 0.0)
-    pulse = np.where(phase >= period - width, vdd, 0.0)
-    return time, ramp, pulse
 
 
 def write_supply(folder, frequencies):
     for vdd, frequency in zip((1.62, 1.8, 1.98), frequencies):
-        time, ramp, pulse = oscillator(frequency, vdd=vdd)
+        time, ramp, pulse = oscillator(frequency, 10e-6, step=2e-9, vdd=vdd)
         rows = np.column_stack([time, pulse, ramp, np.full_like(time, 0.6), pulse])
         text = " time v(fout) v(xdut.iosc) v(vref) v(xdut.xosc.dis)\n"
         text += "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n"

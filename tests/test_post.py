@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from hadtsense import post
+from waveforms import relaxation as oscillator
 
 
 def write(path, names, columns):
@@ -18,14 +19,6 @@ def test_core_linearity_of_a_straight_current(tmp_path, monkeypatch, capsys):
     assert line.startswith("nonlinearity_c = ") and float(line.split("=")[1]) < 1e-6
 
 
-def oscillator(frequency, stop, step=1e-9, vdd=1.8, width=10e-9):
-    """Ramp, output and switch gate of a relaxation oscillator, one pulse a period."""
-    time = np.arange(0, stop, step)
-    period = 1 / frequency
-    phase = time % period
-    ramp = np.where(phase < period - width, 0.61 * phase / (period - width), 0.0)
-    pulse = np.where(phase >= period - width, vdd, 0.0)
-    return time, ramp, pulse
 
 
 def test_supply_in_degrees(tmp_path, monkeypatch, capsys):
