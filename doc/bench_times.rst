@@ -608,3 +608,236 @@ A change of 2e-5 in Q moves the needed gain ratio by 2e-5, about 0.05 of the fin
 mid code (4.1e-4 of the output), so gain_margin_lsb moves by about 0.05 of a code. That is under a
 tenth of the margin for any part that keeps more than half a code to the end of the range, and the
 10 ns step is kept.
+
+The transient was then replaced by the oscillator alone at 30 C (the mid-code mirror and hadt_osc,
+fed at the mirror's input with the core deck's current at 30 C and mid code, VREF loaded by the
+DAC's current, with an unpowered core ahead of the mirror so that the mirror keeps the core deck's
+mismatch), on a 2.5 ns step for three periods after the first edge. The decks of the trim bench
+at tt without mismatch (``signoff sim signoff/hadtsense.toml trim --corner tt --samples 0``,
+extracted core, other blocks schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 8 us transient of core, mirror and oscillator, 10 ns
+     - oscillator alone, 2.5 ns
+   * - freq_30c_mhz
+     - 1.0258
+     - 1.0253
+   * - gain_ratio_needed
+     - 0.98741
+     - 0.98787
+   * - gain_code
+     - 1549
+     - 1550
+   * - gain_margin_lsb
+     - 1530.9
+     - 1534.3
+   * - offset_code, offset_margin_lsb, offset_step_c, gain_step_c, t0_mid_codes_c
+     - 127.93, 127.07, 0.22248, 0.22483, -205.68
+     - unchanged
+   * - CPU s of the run (user, ``/usr/bin/time``)
+     - 107.8
+     - 64.3
+   * - CPU s of the frequency's deck
+     - 52.1
+     - 7.2
+
+The offset figures do not depend on Q, and the gain figures move by 5e-4 of the needed ratio, about
+1.1 gain codes. The whole circuit at tt and 30 C runs at 1.0254 MHz on a 2.5 ns step (agreement
+bench at 30 C), so the new figure is the closer one.
+
+Model and agreement benches
+---------------------------
+
+A sample of the model bench runs, at the corner's supply, the offset DAC over its six grid
+temperatures, core and mirror over the same temperatures (54 operating points), the oscillator alone
+at four temperatures on a 0.625 ns step, the mirror with every leg on and the two noise decks.
+Away from tt it runs the DAC, core and oscillator again at 1.8 V at three temperatures. The
+agreement bench repeats the runs at the corner's supply and adds one transient of the whole circuit
+on the same step. CPU times are the user time of ``signoff sim`` under ``/usr/bin/time``, on the
+machine shared with other simulations (extracted core, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU s
+     - CPU s a run
+   * - model, tt, 16 samples
+     - 1560
+     - 97
+   * - model, slow, 16 samples
+     - 2431
+     - 152
+   * - model, fast, 16 samples (one rejected by the tester)
+     - 1943
+     - 121
+   * - agreement, tt, slow and fast
+     - 426
+     - 142
+   * - model, tt without mismatch
+     - 106
+     - 106
+   * - model, slow without mismatch
+     - 189
+     - 189
+
+The oscillator runs first used a 2.5 ns step, on which the 16 samples took 1082, 1552 and 1377 CPU
+s at tt, slow and fast (68 to 97 s a run) and the agreement runs 76 s each. That step moved Q by up
+to 5e-4 against a 0.3125 ns step at tt, unevenly over temperature, and the nominal tt part's
+two-point error by 0.09 C against 0.625 ns, so the step became 0.625 ns. The decks of the model
+bench at tt without mismatch on the 2.5 ns step took: DAC 2.6 s, core and mirror 26.5 s,
+oscillator 16.9 s (about 42 s on 0.625 ns), legs 1.1 s, ramp noise 2.2 s and comparator noise 23.8 s
+with its first threshold search (0.5 mV steps over 60 mV), which the present 2.5 mV steps cut to
+about 5 s. The legs take 1.1 s because the operating points use source stepping: gmin stepping took
+6.7 s for the point with every leg on, and the two agreed within 3e-5 on every leg at tt and
+exactly at fast.
+
+The average of 123 CPU s a model run on this machine is above the aim of 70 s. The trim bench at tt
+without mismatch took 107.8 CPU s here against 55 s a run in the measured CI run, so the shared
+machine roughly doubles the figures. No single run comes near 600 CPU s.
+
+CI time with the model
+----------------------
+
+No CI run was made with the model and agreement benches. From the runs above, the whole
+``make test`` would take the 67.6 CPU minutes of the measured CI run, plus 48 model runs
+(5,934 CPU s here) and three agreement runs (426 s), less the trim bench's replaced transient
+(about 45 s a run here, 2,160 s for 48): about 137 CPU minutes counted in this machine's seconds, or
+about 102 minutes with the model, agreement and trim figures halved as the trim bench's own
+comparison suggests. Either lies within the 150 CPU minutes, with little room in the first.
+
+Convergence of the model and agreement benches
+----------------------------------------------
+
+The oscillator runs of the model bench and the transient of the agreement bench were run again on
+a step four times finer (``--at tstep=0.15625n``) at tt and at slow, the corner of least margin
+among those that meet trim_error, without mismatch. trim_error is missed at fast by more than 3 C,
+and the 2.5 ns against 0.625 ns runs there moved its figure by 0.16 C. The margin of trim2_error_c
+and error_m40_c is taken from the worst sample of the 16 (tt 2.536 C, slow 0.941 C), since the
+nominal tt part lies only 0.025 C under the limit. Figures without a limit are judged against the
+2 C of trim_error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Corner
+     - 0.625 ns
+     - 0.15625 ns
+     - Margin
+     - Change against margin
+     - CPU s (0.625 / 0.15625 ns)
+   * - model
+     - trim2_error_c (C)
+     - tt
+     - 1.9746
+     - 1.9819
+     - 0.54 C
+     - 1.4 %
+     - 106 / 231
+   * - model
+     - trim2_error_c (C)
+     - slow
+     - 0.6528
+     - 0.6169
+     - 1.06 C
+     - 3.4 %
+     - 189 / 391
+   * - model
+     - trim1_error_c (C)
+     - tt
+     - 3.382
+     - 3.402
+     - 3.76 C
+     - 0.5 %
+     - (tt run above)
+   * - model
+     - trim1_error_c (C)
+     - slow
+     - 1.332
+     - 1.341
+     - 3.68 C
+     - 0.2 %
+     - (slow run above)
+   * - model
+     - error_125_c (C)
+     - tt
+     - 0.829
+     - 0.795
+     - 1.17 C
+     - 2.9 %
+     - (tt run above)
+   * - model
+     - error_m40_c (C)
+     - slow
+     - -0.096
+     - -0.151
+     - 1.06 C
+     - 5.2 %
+     - (slow run above)
+   * - model
+     - error_125_c (C)
+     - slow
+     - -0.216
+     - -0.166
+     - 1.78 C
+     - 2.8 %
+     - (slow run above)
+   * - model
+     - supply_shift_c (C)
+     - slow
+     - -0.441
+     - -0.450
+     - 1.56 C
+     - 0.6 %
+     - (slow run above)
+   * - model
+     - quantisation_c (C)
+     - tt
+     - 0.015
+     - 0.035
+     - 1.99 C
+     - 1.0 %
+     - (tt run above)
+   * - model
+     - offset_code, gain_code
+     - tt / slow
+     - 97, 1627 / 115, 3523
+     - 97, 1627 / 114, 3526
+     -
+     - one and three codes at slow
+     - (runs above)
+   * - agreement
+     - error_pct (%)
+     - tt
+     - 0.0077
+     - 0.0126
+     - 1.99 %
+     - 0.25 %
+     - 142 / 320
+   * - agreement
+     - error_pct (%)
+     - slow
+     - 0.0090
+     - 0.0104
+     - 1.99 %
+     - 0.07 %
+     - 165 / 435
+
+Every figure moves by less than a tenth of its margin. The noise and nonlinearity figures come from
+operating points and .noise runs, which have no time step, and did not move (jitter_ns 1.0551 and
+1.5131 ns, nonlinearity_mid_c 1.3078 and 0.6184 C at tt and slow).
+
+CI run with the model bench
+---------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, with the model and agreement benches and the
+oscillator-alone run of the trim bench, took 42 min 27 s of wall time and 11,251 CPU s (187.5 CPU
+minutes, ``/usr/bin/time -v``) on this 8-core machine, while other simulations shared the machine
+for most of the run. That is above the 150 CPU minutes that keep a 2-core machine within 120
+minutes, and the pending list holds it. The model bench runs its oscillator decks on a 0.625 ns
+step, and its 48 runs make up most of the time.

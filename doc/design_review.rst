@@ -32,7 +32,7 @@ built yet, and the row then also stands in signoff/pending.
      - The OTA and the pulse stage are biased from copies of I_core, so their delays scale as
        1/I_osc. The fixed gate delay t_f is held to 4 ns and its nominal value is frozen.
      - oscillation bench prints t_f_ns at every corner (CI run, schematic: 2.33 ns at tt, 3.51 ns
-       at slow, 1.75 ns at fast). trim_error: not yet run.
+       at slow, 1.75 ns at fast). trim_error: model bench in the CI run, missed at tt (2.54 C) and fast (6.65 C), met at slow (0.94 C), on the pending list.
    * - R3
      - With a dead time, f is not proportional to the gain ratio, so a part read at
        mid gain has its T_0 picked 1.1 to 1.4 C wrong.
@@ -41,7 +41,7 @@ built yet, and the row then also stands in signoff/pending.
        to 1/r (``hadtsense.trim``).
      - tests/test_trim.py and tests/test_trim_bench.py (a part needing 1.1 times the gain).
        tests/test_tester.py trims model parts needing 0.65 and 1.5 times the nominal gain to
-       within 0.034 C at 30 and 110 C. trim_error: not yet run.
+       within 0.034 C at 30 and 110 C. trim_error: model bench in the CI run, missed at tt (2.54 C) and fast (6.65 C), met at slow (0.94 C), on the pending list.
    * - R4
      - A 1 ms edge count moves the ratio by up to 0.16 % a count, which moves the -40 C reading
        by 0.4 C, and a wrong reading went undetected.
@@ -80,7 +80,7 @@ built yet, and the row then also stands in signoff/pending.
        fast a run refused for a runt output pulse, 0.91 C without it). Supply run at 125 C
        among the crossings (ff, 125 C, 1.62 to 1.98 V, slope from 125 to 135 C, ``signoff sim
        benches/crossings.toml supply --corner ff_hot_low --at warm=135``, schematic, present
-       circuit): 0.880 C, pulse_errors 0. trim_error at the fast corner: not yet run.
+       circuit): 0.880 C, pulse_errors 0. trim_error at the fast corner: 6.65 C in the CI run (model bench), on the pending list.
    * - R8
      - A trim bench of whole-circuit readings needs about 14 transients a sample, and the whole
        CI run came to about 81 minutes on 8 cores.
@@ -176,8 +176,8 @@ built yet, and the row then also stands in signoff/pending.
        125 C to 0.135 % at tt (K2), and T_0n and t_fn were frozen again from the new core at tt
        (-205.66 C, 1.66 ns). The slope was not raised toward the plan's T_0.
      - Model bench at every corner with the error split into supply, charge, mirror and core
-       terms (model note). trim_error is met at slow (0.92 C) and missed at tt (2.62 C) and fast
-       (6.62 C, and one sample needs offset code 282.8), mostly from the mirror's ratio over
+       terms (model note). trim_error is met at slow (0.94 C in the CI run) and missed at tt (2.54 C) and fast
+       (6.65 C, and one sample needs offset code 281.8), mostly from the mirror's ratio over
        temperature (on the pending list).
    * - D6
      - A whole CI run took 279 CPU minutes, over 140 minutes on 2 cores.
@@ -225,7 +225,7 @@ built yet, and the row then also stands in signoff/pending.
      - Misses trim_error
      - The two-level DAC has 90 switches in place of 510. Its residue at 125 C is 0.06 to
        0.13 mV over all codes at tt, ss and ff (operating points of the DAC, schematic, E3).
-     - Operating points of the DAC at 125 C (development run); trim_error: not yet run
+     - Operating points of the DAC at 125 C (development run); trim_error: missed at fast in the CI run (6.65 C, model bench), on the pending list
    * - E1
      - The untrimmed codes of a second seed's samples ran from 73 to 270 at tt, 104 to 287 at slow
        and 100 to 322 at fast (trim bench, 4 samples a corner, seed 2), so offset_range is missed

@@ -642,3 +642,24 @@ no sign-off row checks. The string keeps its res_high_po end pieces, and the cas
 with the first design's margins of -66.5 LSB at ss_passives_low and -29.0 LSB at
 ff_passives_high. Covering both crossings with mismatch needs more codes at the same step, or a
 core whose T_0 moves less with the two corners.
+
+Gain mirror ratio over temperature
+----------------------------------
+
+The model bench showed the ramp current at mid codes bending far more than the core's current
+(0.9 against 0.26 C at tt without mismatch), and the two-point error reaching 2.5 C at tt and
+6.6 C at fast. With a fixed 3 uA at IIN and IOSC held at 0.3 V (tt, 1.8 V, schematic operating
+points), the mirror's output rose from 2.37304 uA at 30 C to 2.39057 uA at 125 C (+0.75 %) and was
+flat below 30 C. At 125 C the lvt mains' gate voltage is only 0.36 V, and the input leg must split
+it between its main and its cascode. VPC from the l=10 diode left the input cascode with 0.03 V of
+drain voltage (triode), so the input main ran at 0.33 V against 0.42 V for the output mains.
+Resizing the bias diode alone (w=1 to 8, l=3 to 10) still left +0.2 to +0.3 % from 30 to 125 C,
+because the mains then sat within about 5 kT/q of the end of weak-inversion saturation.
+
+A plain-diode input with its cascode bias from a replica stack of mains and cascodes (so that
+every output main's drain sits at VPB like the input's) flattened the ratio to a residual of
+0.004 % about its line at tt. That attempt was simulated on its own branch, but with it the
+startup bench at slow and 125 C did not reach a settled oscillation within its run (11 output edges),
+and supply_error rose to 0.66 C at tt and 0.78 C at slow (schematic). It is not in the design yet,
+and trim_error stays on the pending list.
+

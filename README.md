@@ -30,7 +30,8 @@ OFS[7:0] --^               (hadt_ptat,          ^  GAIN[11:0]   |  VPB, VPC   (C
 
 Figures of the last CI run of the present circuit (`bash .ci/run` on a clean clone with an empty
 HOME), taken from signoff's spec/table.md of `signoff run signoff/hadtsense.toml`, which ended
-SIGNOFF OPEN: tt, slow and fast corners, 16 mismatch samples a corner for the four trim rows. The
+SIGNOFF OPEN: tt, slow and fast corners, 16 mismatch samples a corner for the four trim rows and
+the model's two rows. The
 core is drawn, and every bench simulates its extracted netlist (devices and wiring capacitance)
 with the offset DAC, the gain mirror and the oscillator as schematics, which the column "from"
 marks. The same run's `signoff run signoff/hadt_core.toml` ended SIGNOFF PASS: zero DRC errors, an
@@ -40,16 +41,16 @@ not signed off, and every row that is not met stands on the pending list.
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | nonlinearity | at most 0.5 C | 0.293 C | fast (tt 0.266, slow 0.254) | extracted core, DAC schematic | met, not met at the crossing corners |
-| trim_error | at most 2.0 C | 6.62 C | fast, sample 2 (tt 2.62, slow 0.92); fast sample 8 rejected by the tester | model of extracted core, other blocks schematic | not met, from `signoff sim` runs of the model bench, not yet in a CI run |
+| trim_error | at most 2.0 C | 6.65 C | fast (tt 1.47 to 2.54, slow 0.53 to 0.94, fast 5.50 to 6.65 over 15 samples); fast sample 8 rejected by the tester | model of extracted core, other blocks schematic | not met (signoff: not measured, pending) |
 | offset_range | at least 0 LSB | 11.5 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
-| gain_range | at least 0 LSB | 93.0 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
+| gain_range | at least 0 LSB | 129.3 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
 | offset_step | at most 0.3 C | 0.241 C | slow, sample 3 | extracted core, other blocks schematic | met |
 | gain_step | at most 0.3 C | 0.235 C | slow, sample 9 | extracted core, other blocks schematic | met |
 | supply_error | at most 1.0 C | 0.377 C | slow, 27 C | extracted core, other blocks schematic | met |
 | startup | at most 50 us | 0.94 us | slow, -40 C | extracted core, other blocks schematic | met |
 | supply_current | at most 60 uA | 39.6 uA | tt | extracted core, other blocks schematic | met |
-| model_agreement | at most 2 % | 0.012 % | slow, 27 C (tt 0.0071, fast 0.0043) | extracted core, other blocks schematic | met, from a `signoff sim` run, not yet in a CI run |
-| one_point_error (stretch) | at most 3.0 C | 10.05 C | fast, sample 14 (tt 6.67, slow 6.69) | model of extracted core, other blocks schematic | not met, from `signoff sim` runs of the model bench |
+| model_agreement | at most 2 % | 0.0090 % | slow, 27 C (tt 0.0077, fast 0.0047) | model and transient of the extracted core, other blocks schematic | met |
+| one_point_error (stretch) | at most 3.0 C | 9.20 C | fast (tt 6.76, slow 6.68); fast sample 8 rejected | model of extracted core, other blocks schematic | not met (signoff: not measured) |
 | frequency_typical | 0.95 to 1.05 MHz | 1.013 MHz | tt | extracted core, other blocks schematic | met |
 | frequency_corners | 0.65 to 1.5 MHz | 1.452 MHz | fast, 27 C (slow 0.737) | extracted core, other blocks schematic | met |
 | loop_stability | at most 10 % | 3.5e-6 % | slow | extracted core | met |
@@ -62,9 +63,20 @@ supply and start-up run gave one output pulse for each charge of the timing capa
 (pulse_errors 0). Each transient figure was shown converged on a step four times finer (bench time
 note).
 
-The same run caught both planted faults: the core's start-up pull-down with its gate on VSS, on the
-core_startup row of the whole circuit (39.3 % at slow with the 1 us ramp), and the capacitor's top
-plate left off the loop node in the layout, on LVS of hadt_core.
+The model bench's figures above are read from each run's printed figures (command.log), since
+signoff reports a row as not measured when one of its 48 runs gives no value. The model bench also
+prints, over the three corners: the core's ramp current nonlinear by up to 1.87 C over every offset
+code (fast), a period jitter of 0.76 to 1.60 ns one sigma (an estimate from .noise), and at most
+23 tester readings a part.
+
+The same run caught the three planted faults: the core's start-up pull-down with its gate on VSS,
+on the core_startup row of the whole circuit (39.3 % at slow with the 1 us ramp), the timing
+capacitor's length typed as 37 um, on frequency_typical (1.267 MHz at tt), and the capacitor's top plate left off
+the loop node in the layout, on LVS of hadt_core.
+
+The CI run took 42 min 27 s wall and 11,251 CPU s (187.5 CPU min) on this 8-core machine, while
+other simulations shared it, which is above the 150 CPU minutes that a 2-core machine allows (the
+pending list holds it).
 
 ## Nominal line
 
@@ -94,7 +106,10 @@ res_high_po with res_generic_po in the core, and `make offset-spread` ranks the 
 their share in the mismatch spread of T_0. `make layout` runs Magic on layout/hadt_core.tcl and
 writes build/hadt_core.gds and build/hadt_core.mag, the drawn and wired core that the sign-off
 checks and extracts, and `make layout-png` draws doc/hadt_core_layout.png from that GDS with
-KLayout.
+KLayout. `make datasheet RUN=DIR` reads the folders that `make test` leaves in DIR (build/signoff
+by default) and writes the datasheet's table of electrical characteristics and its plots in doc/.
+It needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install because CI
+does not run this target.
 
 ## Required tools
 
