@@ -577,13 +577,33 @@ class Run:
         """Model curves of every corner and sample, or None when the model bench was not run."""
         spec = self.spec(CURVES_ROW)
         if not self.row(spec.name):
-            return None
+            return self.rejected_curves(spec)
         found = {}
         for value in self.row(spec.name):
             path = self.run_folder(spec, value) / CURVES_FILE
             curves = read_curves(path)
             check_temperatures(curves, path)
             found.setdefault(value.corner, []).append(curves)
+        return found
+
+    def rejected_curves(self, spec):
+        """Curves of the runs that wrote them, when signoff gives the row no values because some runs
+        failed. The runs without a curve are kept in self.missing_curves, to be named in the caption."""
+        self.missing_curves, found, cells = [], {}, {}
+        for corner in spec.corners:
+            for sample in range(1, (spec.samples or 0) + 1):
+                folder = self.spec_folder / spec.bench / f"{corner}_sample_{sample}"
+                path = folder / CURVES_FILE
+                if not path.is_file():
+                    self.missing_curves.append(f"{corner} sample {sample}")
+                    continue
+                curves = read_curves(path)
+                check_temperatures(curves, path)
+                found.setdefault(corner, []).append(curves)
+                cells.update(read_cells(folder / "cells.spice"))
+        if not found:
+            return None
+        self.curve_netlist = netlist_words({"schematic"}, cells)
         return found
 
     def supply(self):
@@ -736,7 +756,11 @@ def draw(run, curves, supply, reasons, doc):
     drawn, undrawn = {}, {}
     if curves:
         spec = run.spec(CURVES_ROW)
-        origin = f"model, block runs on the {run.netlist(spec, run.row(spec.name))}"
+        if run.row(spec.name):
+            origin = f"model, block runs on the {run.netlist(spec, run.row(spec.name))}"
+        else:
+            origin = (f"model, block runs on the {run.curve_netlist}; no curve from "
+                      f"{', '.join(run.missing_curves) or 'no run'}, whose run failed")
         plots.frequency_temperature(curves, labels, doc / "frequency_temperature.png")
         drawn["frequency_temperature.png"] = (
             "frequency against temperature at each corner, untrimmed at mid codes, with the nominal line",

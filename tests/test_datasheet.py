@@ -394,3 +394,24 @@ def test_a_run_with_a_missing_supply_file_fails(tmp_path):
     (supply / "slow_temp_27" / "supply_1p98.txt").unlink()
     with pytest.raises(DatasheetError, match="slow_temp_27.*supply_1p98.txt is missing"):
         run.supply()
+
+
+def test_curves_of_the_runs_that_wrote_them_when_signoff_gives_no_values(tmp_path):
+    fake_run(tmp_path)
+    spec = tmp_path / "hadtsense" / "spec"
+    values = [line for line in (spec / "values.csv").read_text().splitlines() if not line.startswith("trim_error,")]
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+    run = datasheet.Run(tmp_path, CASES / "limits.toml")
+    for index, name in enumerate(["tt_sample_2", "fast_sample_1", "tt_sample_1"]):
+        folder = spec / "model" / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cells.spice").write_text(CELLS)
+        write_curves(folder, 0.5 * index)
+    curves = run.curves()
+    assert {corner: len(runs) for corner, runs in curves.items()} == {"tt": 2, "fast": 1}
+    assert run.missing_curves == ["fast sample 2"]
+    assert sorted(curve["error_trim2_c"][0] for runs in curves.values() for curve in runs) == [0.0, 0.5, 1.0]
+
+    (spec / "model" / "tt_sample_1" / "model_curves.csv").write_text("temperature_c\ngarbled\n")
+    with pytest.raises(DatasheetError):
+        run.curves()
