@@ -702,12 +702,12 @@ machine roughly doubles the figures. No single run comes near 600 CPU s.
 CI time with the model
 ----------------------
 
-No CI run was made with the model and agreement benches. From the runs above, the whole
+Before the CI run below, the runs above gave this estimate: the whole
 ``make test`` would take the 67.6 CPU minutes of the measured CI run, plus 48 model runs
 (5,934 CPU s here) and three agreement runs (426 s), less the trim bench's replaced transient
 (about 45 s a run here, 2,160 s for 48): about 137 CPU minutes counted in this machine's seconds, or
 about 102 minutes with the model, agreement and trim figures halved as the trim bench's own
-comparison suggests. Either lies within the 150 CPU minutes, with little room in the first.
+comparison suggests. The CI run with the model (next section) measured 187.5 CPU minutes, above both.
 
 Convergence of the model and agreement benches
 ----------------------------------------------
