@@ -612,7 +612,7 @@ tenth of the margin for any part that keeps more than half a code to the end of 
 The transient was then replaced by the oscillator alone at 30 C (the mid-code mirror and hadt_osc,
 fed at the mirror's input with the core deck's current at 30 C and mid code, VREF loaded by the
 DAC's current, with an unpowered core ahead of the mirror so that the mirror keeps the core deck's
-mismatch), on a 2.5 ns step for three periods after the first edge. The decks of the trim bench
+mismatch), on a 2.5 ns step and measured over the last three of its periods. The decks of the trim bench
 at tt without mismatch (``signoff sim signoff/hadtsense.toml trim --corner tt --samples 0``,
 extracted core, other blocks schematic) gave:
 
@@ -688,12 +688,29 @@ The oscillator runs first used a 2.5 ns step, on which the 16 samples took 1082,
 s at tt, slow and fast (68 to 97 s a run) and the agreement runs 76 s each. That step moved Q by up
 to 5e-4 against a 0.3125 ns step at tt, unevenly over temperature, and the nominal tt part's
 two-point error by 0.09 C against 0.625 ns, so the step became 0.625 ns. The decks of the model
-bench at tt without mismatch on the 2.5 ns step took: DAC 2.6 s, core and mirror 26.5 s,
-oscillator 16.9 s (about 42 s on 0.625 ns), legs 1.1 s, ramp noise 2.2 s and comparator noise 23.8 s
-with its first threshold search (0.5 mV steps over 60 mV), which the present 2.5 mV steps cut to
-about 5 s. The legs take 1.1 s because the operating points use source stepping: gmin stepping took
-6.7 s for the point with every leg on, and the two agreed within 3e-5 on every leg at tt and
-exactly at fast.
+bench at tt without mismatch, rerun one after another under ``/usr/bin/time``, took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU s
+   * - offset DAC, six temperatures
+     - 3.3
+   * - core and mirror, 54 operating points
+     - 32.5
+   * - oscillator alone, four runs on 0.625 ns (16.9 s on 2.5 ns)
+     - 45.3
+   * - mirror with every leg on
+     - 1.4
+   * - ramp current noise
+     - 2.5
+   * - comparator noise (23.8 s with a first threshold search in 0.5 mV steps)
+     - 8.5
+
+The legs take 1.4 s because their operating points use source stepping: gmin stepping took 6.7 s
+for the point with every leg on, and the two agreed within 3e-5 on every leg at tt and exactly at
+fast.
 
 The average of 123 CPU s a model run on this machine is above the aim of 70 s. The trim bench at tt
 without mismatch took 107.8 CPU s here against 55 s a run in the measured CI run, so the shared

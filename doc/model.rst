@@ -33,7 +33,7 @@ corner's own supply for the error. At tt the two supplies are the same and the r
 
    * - Parameter
      - Block run
-     - At 1.8 V
+     - At 1.8 V (slow, fast)
      - At the corner's supply
    * - V_TB of every offset code, VREF
      - offset DAC alone, one operating point for each coarse code (trim bench's deck)
@@ -59,7 +59,7 @@ corner's own supply for the error. At tt the two supplies are the same and the r
      - -40, 30, 110, 125 C
 
 Q = (1/f - t_fn) I_ramp(T, 128) from each oscillator run, which is measured over three whole
-periods on a 2.5 ns step. The run starts from an operating point with the ramp held at 0.3 V and the
+periods on a 0.625 ns step (a 2.5 ns step moved Q by up to 5e-4, see the bench time note). The run starts from an operating point with the ramp held at 0.3 V and the
 pulse latch idle, lasts for the first edge, three periods and one spare period of the expected
 period, and is measured over its last three periods, which must agree within 1 %. An operating
 point with the latch at its balance point fired a discharge at once in one slow sample at -40 C,
@@ -82,8 +82,8 @@ code's current is the polynomial of fifth degree through the six. Q is the cubic
 temperatures. The tester's part at 1.8 V away from tt answers only at 30, 110 and 125 C, the
 temperatures that were run. The grid was checked once against a denser run
 (``tools/model_grid.py`` on the header and cells of a model run at tt without mismatch, extracted
-core): the core deck every 5 C from -40 to 125 C and the oscillator every 15 C and at 30 C, each
-error read as temperature through (T - T_0n) times the relative error.
+core, 0.625 ns step, 360 CPU s): the core deck every 5 C from -40 to 125 C and the oscillator every
+15 C and at 30 C, each error read as temperature through (T - T_0n) times the relative error.
 
 .. list-table::
    :header-rows: 1
@@ -92,17 +92,17 @@ error read as temperature through (T - T_0n) times the relative error.
      - Worst error
      - Where
    * - I_ramp over GRID, any code
-     - GRID_WORST
-     - GRID_WHERE
+     - 0.020 C
+     - -25 C, code 8
    * - I_ramp over GRID, mid code
-     - GRID_MID
+     - 0.015 C
      -
    * - I_ramp through -40, 30, 110 and 125 C only (not used)
      - 0.29 C
      - -15 C, code 8
    * - Q, cubic through four temperatures
-     - CHARGE_WORST
-     - CHARGE_WHERE
+     - 0.076 C
+     - 65 C
 
 Both stay under a tenth of a degree against the specification's 2 C.
 
@@ -136,9 +136,10 @@ oscillator temperature (no KLU):
 
 sigma_t^2 = var(charge) / I_ramp^2 + (v_n,comp / slope)^2 with slope = I_ramp V_REF / Q. The kit's
 res_high_po is not silent in ngspice: a test unit of R_S (res_high_po_1p41, l=90) in the noise deck
-gives 4kTR within 1e-4 at every temperature and corner run, so R_S's thermal noise is already in
-the ramp current and nothing is added by hand. The bench would add 4kT R_S times the gain from V_TB
-to the ramp current if the resistor read less than a tenth of 4kTR.
+gives 4kTR within 1e-6 at every temperature, corner and sample that was run (poly_noise_share), so
+the thermal noise of R_S is already in the ramp current and nothing is added by hand. The bench
+would add 4kT R_S times the gain from V_TB to the ramp current if the resistor read less than a
+tenth of 4kTR.
 
 .. list-table::
    :header-rows: 1
@@ -149,23 +150,24 @@ to the ramp current if the resistor read less than a tenth of 4kTR.
      - Period jitter (ns)
    * - -40 C
      - 1.011
-     - 0.277
-     - 1.048
+     - 0.302
+     - 1.055
    * - 30 C
      - 0.673
-     - 0.242
-     - 0.715
+     - 0.230
+     - 0.712
    * - 110 C
      - 0.498
-     - 0.202
-     - 0.537
+     - 0.206
+     - 0.539
    * - 125 C
      - 0.475
-     - 0.204
-     - 0.517
+     - 0.201
+     - 0.515
 
-(tt without mismatch, one sigma.) The noise of the ramp current is about 1.8 pA/rtHz near 1 MHz at
-30 C with a flicker corner near 100 kHz, and the comparator's input noise 0.12 to 0.18 mV. A 1 ms
+(tt without mismatch, one sigma, ``signoff sim signoff/hadtsense.toml model --corner tt
+--samples 0``.) The noise of the ramp current is about 1.8 pA/rtHz near 1 MHz at 30 C and rises as
+flicker noise below about 100 kHz, and the comparator's input noise is 0.13 to 0.17 mV. A 1 ms
 count adds the jitter of its periods, which reads 0.019 C at three sigma at 125 C, against the
 counter's own step of 0.016 C for one tick. Noise slower than a period (flicker noise, the core's
 loop) accumulates faster than the square root of the periods over a count, which the estimate
@@ -259,7 +261,8 @@ What the model leaves out
 **Q is taken at the mid gain code.** The pulse timer, the comparator's tail and its recovery are
 biased from copies of I_core, whose share of the period does not change with the gain code, and the
 legs that a code turns on add their own capacitance to the ramp node. The oscillator alone with the
-whole mirror at other gain codes (no mismatch, extracted core) gave Q against the model's:
+whole mirror at other gain codes (no mismatch, extracted core, 2.5 ns step) gave Q against the
+model's:
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +307,7 @@ whole mirror at other gain codes (no mismatch, extracted core) gave Q against th
 The coarse codes follow Q (1 + a (r - 1)) with a of 0.03 to 0.04, and the fine bits add up to
 0.4 %. A uniform error of Q is taken out by the tester's own gain search, so what reaches the
 trimmed error is its change over temperature. The whole circuit at the codes that the model's
-tester chose at fast without mismatch (offset 190, gain 198) ran 0.94 % (-40 C), 1.04 % (30 C),
+tester chose at fast without mismatch (offset 190, gain 198, 2.5 ns step) ran 0.94 % (-40 C), 1.04 % (30 C),
 1.32 % (110 C) and 1.29 % (125 C) faster than the model. By a straight line through its 30 and
 110 C errors, which a trim of the circuit itself would remove, its error is 6.8 C at -40 C and
 2.4 C at 125 C against the model's 6.2 and 2.5 C, so on this account the model reads the fast
