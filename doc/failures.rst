@@ -658,8 +658,11 @@ because the mains then sat within about 5 kT/q of the end of weak-inversion satu
 
 A plain-diode input with its cascode bias from a replica stack of mains and cascodes (so that
 every output main's drain sits at VPB like the input's) flattened the ratio to a residual of
-0.004 % about its line at tt. That attempt was simulated on its own branch, but with it the
-startup bench at slow and 125 C did not reach a settled oscillation within its run (11 output edges),
-and supply_error rose to 0.66 C at tt and 0.78 C at slow (schematic). It is not in the design yet,
-and trim_error stays on the pending list.
-
+0.004 % about its line at tt, but left 0.22 % at ff with l=1 cascodes, and the startup bench at
+slow and 125 C did not settle within its run, because VPC took about 6 us to come down. A second
+version with cascodes of three w=1 l=3 fingers, a replica of eight mains under ten cascodes and a
+start-up branch for VPC holds the residual within 0.03 % at tt, ss and ff (mirror_ratio design
+runs, extracted core where the core feeds the mirror) and starts in 1.33 us at slow and -40 C. It
+doubles supply_error (0.662 C at tt, 0.742 C at slow on a 0.625 ns step), moves the nominal tt part
+to offset code 102, and has not had its fresh review, a model bench run or a new T_0n. It is not
+in the design yet, and trim_error stays on the pending list.
