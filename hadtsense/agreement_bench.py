@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import measure, model_bench, trim_bench
 from .constants import GAIN_MID, OFFSET_MID
-from .trim_bench import PERIODS, RAMP_HOLD, REFERENCE, BenchError, run
+from .trim_bench import PERIODS, RAMP_HOLD, BenchError, run
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -48,7 +48,7 @@ def main():
 
         # the macro deck includes the cells by their paths in the project
         init = trim_bench.SPICE_INIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
-        stop = (1 - RAMP_HOLD / REFERENCE + PERIODS + 1) / model
+        stop = trim_bench.periods_time(1 / model)
         run(folder, "circuit", circuit_deck(header, netlist, supply, temperature, stop, step), init)
         table = measure.read_table(folder / "circuit.txt")
         circuit = measure.settled_frequency(measure.column(table, "time"), measure.column(table, "v(fout)"), PERIODS)

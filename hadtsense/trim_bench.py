@@ -239,7 +239,11 @@ def run_length(ramp_current, periods=PERIODS):
     """Time from the held ramp to its first edge, then the whole periods to be measured and one spare."""
     if not ramp_current > 0:
         raise BenchError(f"no run length for a ramp current of {ramp_current:g} A")
-    period = EXPECTED_CHARGE / ramp_current + T_FN
+    return periods_time(EXPECTED_CHARGE / ramp_current + T_FN, periods)
+
+
+def periods_time(period, periods=PERIODS):
+    """The same run length for a known period."""
     return (1 - RAMP_HOLD / REFERENCE + periods + 1) * period
 
 
