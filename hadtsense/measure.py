@@ -68,15 +68,12 @@ def edges(time, values, edge="rise", level=None):
 RUNT_SHARE = 0.5
 
 
-def frequency(time, values, skip=2, edge="rise", least=3, count=None):
-    """Mean frequency over whole periods, after the first skip periods.
-
-    With count, exactly that many periods are used and the rest of the run is ignored."""
+def frequency(time, values, skip=2, edge="rise", least=3):
+    """Mean frequency over whole periods, after the first skip periods."""
     found = edges(time, values, edge)
-    least = least if count is None else count
     if len(found) < skip + least + 1:
         raise MeasureError(f"{len(found)} {edge} edges, too few for {least} periods after {skip} skipped")
-    used = found[skip:] if count is None else found[skip:skip + count + 1]
+    used = found[skip:]
 
     # a runt output pulse adds an edge that a counter may also see, so it voids the reading
     periods = np.diff(used)

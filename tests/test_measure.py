@@ -28,16 +28,6 @@ def test_frequency_of_a_pulse_train_is_not_half_or_double():
     assert measure.frequency(time, values) == pytest.approx(0.8e6, rel=1e-3)
 
 
-def test_frequency_over_a_count_of_periods_ignores_the_rest():
-    # periods of 1.0 us, then 1.5 us: three periods after the first edge see only the first kind
-    edges = [0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6, 5.0e-6, 6.5e-6]
-    time, values = pulse_train(edges, 50e-9, 7e-6)
-    assert measure.frequency(time, values, skip=0, count=3) == pytest.approx(1.0e6, rel=1e-3)
-    assert measure.frequency(time, values, skip=1, count=4) == pytest.approx(4 / 5.0e-6, rel=1e-3)
-    with pytest.raises(MeasureError):
-        measure.frequency(time, values, skip=0, count=6)
-
-
 def test_settled_frequency_leaves_out_a_start_glitch():
     # three pulses within 25 ns of the start, as a latch released from its balance point gave, then 1.94 us periods
     edges = [16e-9, 21e-9, 25e-9] + [1.96e-6 + 1.94e-6 * index for index in range(4)]
