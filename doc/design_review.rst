@@ -4,7 +4,8 @@ Design review findings
 The plan of hadtsense was reviewed against the specification before any design work, by cases
 worked by hand from the kit's model parameters. A second reading of the plan added the cases
 C1 to C3. A review of the first circuit found D1 to D6, a fresh reading of the saturated-tail core
-(with simulations of its own) found K1 to K5, and one of the two-level offset DAC found the E rows.
+(with simulations of its own) found K1 to K5, one of the two-level offset DAC found the E rows,
+and the model bench's runs found F1.
 The table keeps each finding with its failing case, its severity, the fix that the design
 carries and the test or run that covers it. "Not yet run" means that the covering test is not
 built yet, and the row then also stands in signoff/pending.
@@ -37,8 +38,8 @@ built yet, and the row then also stands in signoff/pending.
      - With a dead time, f is not proportional to the gain ratio, so a part read at
        mid gain has its T_0 picked 1.1 to 1.4 C wrong.
      - Misses trim_error
-     - The tester's ratio is formed from charge times P = 1/f - t_fn, which are proportional
-       to 1/r (``hadtsense.trim``).
+     - The tester's ratio is formed from charge times P = 1/f - t_fn (``hadtsense.trim``), which
+       take off the fixed gate delay. The delays biased from I_core stay in P (F1).
      - tests/test_trim.py and tests/test_trim_bench.py (a part needing 1.1 times the gain).
        tests/test_tester.py trims model parts needing 0.65 and 1.5 times the nominal gain to
        within 0.034 C at 30 and 110 C. trim_error: model bench in the CI run, missed at tt (2.54 C) and fast (6.65 C), met at slow (0.94 C), on the pending list.
@@ -262,3 +263,9 @@ built yet, and the row then also stands in signoff/pending.
      - None needed. The whole CI run takes 67.6 CPU minutes against 150, and its longest run
        181 s.
      - CPU time of the CI run (bench time note)
+   * - F1
+     - The offset ratio moves 12.1 to 21.2 offset codes from gain code 0 to 4095, and fast
+       sample 8 needs offset code 281.8.
+     - Misses trim_error, offset_range
+     - None, documents corrected.
+     - whole-circuit transients (tt, slow, fast), model bench (CI run)

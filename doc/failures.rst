@@ -666,3 +666,32 @@ runs, extracted core where the core feeds the mirror) and starts in 1.33 us at s
 doubles supply_error (0.662 C at tt, 0.742 C at slow on a 0.625 ns step), moves the nominal tt part
 to offset code 102, and has not had its fresh review, a model bench run or a new T_0n. It is not
 in the design yet, and trim_error stays on the pending list.
+
+Offset ratio taken as independent of the gain code
+--------------------------------------------------
+
+The datasheet, the production trim note and hadtsense.trim stated that the charge time scales as
+1/I_osc, so that the tester's ratio P(30 C) / P(110 C) would not depend on the gain code. The
+comparator's tail and recovery and the pulse timer are biased from copies of I_core, and their
+share of the period does not scale with I_osc. Whole-circuit transients at gain codes 0 and 4095
+(extracted core, other blocks schematic, 1.8 V, offset code 128, no mismatch, 30 and 110 C,
+development runs and not a CI bench) put the two ratios 12.1 offset codes apart at tt, 11.4 at
+slow and 21.2 at fast. At tt about 37 ns of the period at 30 C and 30 ns at 110 C does not scale
+with I_osc, against t_fn = 1.66 ns. The tester reads the offset at mid gain and then moves the
+gain, so a part trimmed far from mid gain misses the nominal line at its own trim points, by up
+to 0.7 C at 30 C at tt in a model of the mismatch run. The model bench takes Q at the mid gain
+code and leaves this error out. The documents now say that the ratio is read at mid gain and moves
+with the gain code. The circuit is unchanged, and the error stays in trim_error on the pending
+list.
+
+Offset range read as met at fast
+--------------------------------
+
+The README and the datasheet gave offset_range as met, with 11.5 codes to spare at fast, from the
+trim bench. That bench converts current to frequency with the charge per period Q at 30 C alone,
+while Q changes with temperature. In the CI run the model bench's tester needs offset code 281.8
+for fast sample 8 and rejects the part. A model of the fast mismatch run built from transistor DC
+runs of the DAC, the core and the mirror (development runs) finds two of twelve samples beyond
+code 255, the worst 38.5 codes beyond, and the part without mismatch already needs code 195 to
+198. The documents now give offset_range as not met at fast. The trim bench still takes Q at
+30 C, and the row stays on the pending list as offset_range_q.

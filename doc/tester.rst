@@ -3,8 +3,8 @@ Production trim
 
 The production tester trims every part at 1.8 V onto the nominal line from readings of FOUT on a
 reciprocal counter. It first finds the offset code from the ratio of charge times P(30 C) /
-P(110 C), which does not depend on the gain code, and then, still at 110 C, the gain code whose
-reading lies nearest the nominal frequency at 110 C. The procedure is the Python module
+P(110 C) at the mid gain code, and then, still at 110 C, the gain code whose reading lies nearest
+the nominal frequency at 110 C. The procedure is the Python module
 hadtsense.tester, which drives the handler and the counter through three calls.
 
 .. list-table::

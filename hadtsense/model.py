@@ -3,8 +3,8 @@
     I_osc(T, ofs, gain) = r(gain) I_ramp(T, ofs)
     f(T, ofs, gain)     = 1 / (Q(T) / I_osc + t_f)
 
-I_ramp is the current into the ramp node at the mid gain code, r the gain ratio against the mid
-gain code, and Q the charge per period, which holds C_T V_REF and the delays that scale as 1/I_osc.
+I_ramp is the current into the ramp node and Q the charge per period, both at the mid gain code,
+and r the gain ratio against the mid gain code. Q holds C_T V_REF and every delay beyond t_f.
 Each is a function that the model bench fits to block runs of one corner, sample and supply.
 """
 

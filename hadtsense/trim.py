@@ -19,7 +19,7 @@ def reading(frequency):
 
 
 def charge_time(frequency):
-    """Period less the nominal fixed delay, which scales as 1/I_osc."""
+    """Period less the nominal gate delay t_fn."""
     frequency = np.asarray(frequency, float)
     if np.any(frequency <= 0):
         raise TrimError("a frequency that is not positive")
@@ -31,7 +31,7 @@ def nominal_ratio():
 
 
 def ratio(low, high):
-    """P(30 C) / P(110 C) from two readings, independent of the gain code."""
+    """P(30 C) / P(110 C) from two readings."""
     return charge_time(low) / charge_time(high)
 
 

@@ -41,8 +41,8 @@ not signed off, and every row that is not met stands on the pending list.
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
 | nonlinearity | at most 0.5 C | 0.293 C | fast (tt 0.266, slow 0.254) | extracted core, DAC schematic | met, not met at the crossing corners |
-| trim_error | at most 2.0 C | 6.65 C | fast (tt 1.47 to 2.54, slow 0.53 to 0.94, fast 5.50 to 6.65 over 15 samples); fast sample 8 rejected by the tester | model of extracted core, other blocks schematic | not met (signoff: not measured, pending) |
-| offset_range | at least 0 LSB | 11.5 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
+| trim_error | at most 2.0 C | 6.65 C | fast (tt 1.47 to 2.54, slow 0.53 to 0.94, fast 5.50 to 6.65 over 15 samples); fast sample 8 rejected by the tester. The model takes Q at the mid gain code, so these figures read low, by about 0.6 C at fast and -40 C (Behavioural model) | model of extracted core, other blocks schematic | not met (signoff: not measured, pending) |
+| offset_range | at least 0 LSB | 11.5 LSB | fast, sample 1 | extracted core, other blocks schematic | not met at fast: fast sample 8 needs offset code 281.8 in the model bench; the trim bench's 11.5 LSB reads high, since it takes Q at 30 C alone (pending) |
 | gain_range | at least 0 LSB | 129.3 LSB | fast, sample 1 | extracted core, other blocks schematic | met |
 | offset_step | at most 0.3 C | 0.241 C | slow, sample 3 | extracted core, other blocks schematic | met |
 | gain_step | at most 0.3 C | 0.235 C | slow, sample 9 | extracted core, other blocks schematic | met |
